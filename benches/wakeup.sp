@@ -1,0 +1,87 @@
+* Wake-up from power-down at 19.2 MHz and at 50 MHz, taps discharged at each start
+
+.include $ROOT/spice/rds_core.spice
+.include $ROOT/build/synth/rds_encoder.spice
+.include $ROOT/spice/rds_ctrl_cosim.spice
+.include $ROOT/spice/rds_top.spice
+
+Vrail rail 0 {vdd}
+Rrail rail vdd 1
+Vbench vbench 0 {vdd}
+
+* 19.2 MHz until 10 us, then 50 MHz, chosen by a kit mux on the bench supply
+.param tslow=52.083n tfast=20n
+Vclk_slow clk_slow 0 PULSE(0 {vdd} 10n 200p 200p {tslow/2-200p} {tslow})
+Vclk_fast clk_fast 0 PULSE(0 {vdd} 10n 200p 200p {tfast/2-200p} {tfast})
+Vsel sel 0 PWL(0 0 10u 0 10.0002u {vdd})
+Xmux clk_src clk_slow clk_fast sel vbench 0 sg13g2_mux2_1
+
+* pd falls at 0.1 us and again at 11 us, after 2 us parked
+Vrst rst_src 0 PWL(0 0 50n 0 50.2n {vdd})
+Vpd pd_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 9u 0 9.0002u {vdd} 11u {vdd} 11.0002u 0)
+Vcal cal_src 0 0
+Xdrv_clk clk clk_src vbench 0 sg13g2_buf_1
+Xdrv_rst rst_n rst_src vbench 0 sg13g2_buf_1
+Xdrv_pd pd pd_src vbench 0 sg13g2_buf_1
+Xdrv_cal cal_start cal_src vbench 0 sg13g2_buf_1
+
+Xtop vdd 0 clk rst_n pd cal_start
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
++ droop over ready cal_ok trim0 trim1 trim2 trim3 rds_top
+
+C0 therm0 0 10f
+C1 therm1 0 10f
+C2 therm2 0 10f
+C3 therm3 0 10f
+C4 therm4 0 10f
+C5 therm5 0 10f
+C6 therm6 0 10f
+C7 code0 0 10f
+C8 code1 0 10f
+C9 code2 0 10f
+C10 droop 0 10f
+C11 over 0 10f
+C12 ready 0 10f
+C13 cal_ok 0 10f
+C14 trim0 0 10f
+C15 trim1 0 10f
+C16 trim2 0 10f
+C17 trim3 0 10f
+
+.control
+save vdd pd code0 code1 code2 droop over ready therm3 therm4
+tran 1n 14.8u
+meas tran vdd_rest find v(vdd) at=1u
+let th = 0.5*vdd_rest
+
+* first wake-up, 19.2 MHz
+meas tran ready_slow when v(ready)=$&th rise=1
+let wake_us = (ready_slow - 100.1n)*1e6
+* second wake-up, 50 MHz
+meas tran ready_fast when v(ready)=$&th rise=2
+let wake_fast_us = (ready_fast - 11.0001u)*1e6
+
+* code at ready must be the rest code 3 with no flag
+let code_errors = 0
+compose at_ready values 0 0
+let at_ready[0] = ready_slow + 5n
+let at_ready[1] = ready_fast + 5n
+let i = 0
+while i < 2
+  let t = at_ready[i]
+  meas tran m_c0 find v(code0) at=$&t
+  meas tran m_c1 find v(code1) at=$&t
+  meas tran m_c2 find v(code2) at=$&t
+  meas tran m_dr find v(droop) at=$&t
+  meas tran m_ov find v(over) at=$&t
+  let code = (m_c0 > th) + 2*(m_c1 > th) + 4*(m_c2 > th)
+  let bad = (code ne 3) + (m_dr > th) + (m_ov > th)
+  echo "at ready $&t: code $&code droop $&m_dr over $&m_ov"
+  let code_errors = code_errors + bad
+  let i = i + 1
+end
+echo "wake_us = $&wake_us"
+echo "wake_fast_us = $&wake_fast_us"
+echo "code_errors = $&code_errors"
+.endc
+.end

@@ -1,0 +1,16 @@
+# Schematic netlists
+
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+SCHEMATIC_NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+netlists: $(SCHEMATIC_NETLISTS)
+
+# xschem wants a writable HOME with .xschem, so it gets a private one
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
