@@ -1,6 +1,6 @@
 # Rebound droop sensor macro
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)
 export PDK_ROOT PDK
 

@@ -13,4 +13,5 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@! grep -n 'IS MISSING' $@ >&2 || { echo "$@ names symbols that xschem could not find" >&2; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
