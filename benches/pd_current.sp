@@ -44,9 +44,9 @@ C17 trim3 0 10f
 
 .control
 save vdd vrail#branch ready
-tran 0.2n 1.2u
-* average over 40 clock periods once the taps have drained
-meas tran i_avg avg i(vrail) from=400n to=1.2u
+tran 1n 400n
+* average over ten clock periods once reset has settled
+meas tran i_avg avg i(vrail) from=200n to=400n
 let pd_ua = -i_avg*1e6
 echo "pd_ua = $&pd_ua"
 .endc
