@@ -62,7 +62,7 @@ compose chk_droop values 0 0 1 0 1 0 0 0
 compose chk_over values 0 0 0 0 0 0 1 0
 let errors = 0
 let i = 0
-while i < length(chk_time)
+while i lt length(chk_time)
   let t = chk_time[i]
   meas tran m_c0 find v(code0) at=$&t
   meas tran m_c1 find v(code1) at=$&t
@@ -72,8 +72,8 @@ while i < length(chk_time)
   meas tran m_rd find v(ready) at=$&t
   meas tran m_vd find v(vdd) at=$&t
   let th = m_vd/2
-  let code = (m_c0 > th) + 2*(m_c1 > th) + 4*(m_c2 > th)
-  let bad = (code ne chk_code[i]) + ((m_dr > th) ne chk_droop[i]) + ((m_ov > th) ne chk_over[i]) + (m_rd < th)
+  let code = (m_c0 gt th) + 2*(m_c1 gt th) + 4*(m_c2 gt th)
+  let bad = (code ne chk_code[i]) + ((m_dr gt th) ne chk_droop[i]) + ((m_ov gt th) ne chk_over[i]) + (m_rd lt th)
   echo "check at $&t: code $&code droop $&m_dr over $&m_ov ready $&m_rd, $&bad wrong"
   let errors = errors + bad
   let i = i + 1
@@ -85,8 +85,8 @@ meas tran m_t0 find v(trim0) at=26u
 meas tran m_t1 find v(trim1) at=26u
 meas tran m_t2 find v(trim2) at=26u
 meas tran m_t3 find v(trim3) at=26u
-let trim = (m_t0 > 0.6) + 2*(m_t1 > 0.6) + 4*(m_t2 > 0.6) + 8*(m_t3 > 0.6)
-let errors = errors + (m_ok < 0.6)
+let trim = (m_t0 gt 0.6) + 2*(m_t1 gt 0.6) + 4*(m_t2 gt 0.6) + 8*(m_t3 gt 0.6)
+let errors = errors + (m_ok lt 0.6)
 meas tran ready_at when v(ready)=0.6 rise=1
 let wake_us = (ready_at - 200n)*1e6
 echo "trim = $&trim"

@@ -67,15 +67,15 @@ compose at_ready values 0 0
 let at_ready[0] = ready_slow + 5n
 let at_ready[1] = ready_fast + 5n
 let i = 0
-while i < 2
+while i lt 2
   let t = at_ready[i]
   meas tran m_c0 find v(code0) at=$&t
   meas tran m_c1 find v(code1) at=$&t
   meas tran m_c2 find v(code2) at=$&t
   meas tran m_dr find v(droop) at=$&t
   meas tran m_ov find v(over) at=$&t
-  let code = (m_c0 > th) + 2*(m_c1 > th) + 4*(m_c2 > th)
-  let bad = (code ne 3) + (m_dr > th) + (m_ov > th)
+  let code = (m_c0 gt th) + 2*(m_c1 gt th) + 4*(m_c2 gt th)
+  let bad = (code ne 3) + (m_dr gt th) + (m_ov gt th)
   echo "at ready $&t: code $&code droop $&m_dr over $&m_ov"
   let code_errors = code_errors + bad
   let i = i + 1
