@@ -18,7 +18,8 @@ Vbench vbench 0 {vdd}
 
 * stimulus, 50 MHz clock
 Vclk clk_src 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
-Vrst rst_src 0 PWL(0 0 100n 0 100.2n {vdd})
+* rst_n falls after the start, because the co-simulated RTL resets only on an edge of rst_n
+Vrst rst_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 100n 0 100.2n {vdd})
 Vpd pd_src 0 PWL(0 {vdd} 200n {vdd} 200.2n 0)
 Vcal cal_src 0 PWL(0 0 4u 0 4.0002u {vdd} 4.2u {vdd} 4.2002u 0)
 Xdrv_clk clk clk_src vbench 0 sg13g2_buf_1

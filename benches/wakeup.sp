@@ -17,7 +17,8 @@ Vsel sel 0 PWL(0 0 10u 0 10.0002u {vdd})
 Xmux clk_src clk_slow clk_fast sel vbench 0 sg13g2_mux2_1
 
 * pd falls at 0.1 us and again at 11 us, after 2 us parked
-Vrst rst_src 0 PWL(0 0 50n 0 50.2n {vdd})
+* rst_n falls after the start, because the co-simulated RTL resets only on an edge of rst_n
+Vrst rst_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 50n 0 50.2n {vdd})
 Vpd pd_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 9u 0 9.0002u {vdd} 11u {vdd} 11.0002u 0)
 Vcal cal_src 0 0
 Xdrv_clk clk clk_src vbench 0 sg13g2_buf_1

@@ -72,3 +72,20 @@ that gave them.
   gates that the power-down budget assumed. pd_current at fast measured 3.74 uA, of which 3.09 uA is the
   controller, 0.32 uA the core and 0.28 uA the encoder and buffers (a hand split of the pd_current deck with
   the three blocks on their own supplies).
+
+## Droop from the low end of the range
+
+The design review estimated about 35 ns at slow for a droop from 1.08 V to 0.9 V, with the slave in weak
+inversion. The droop_low bench times that case to the droop flag after the trim search. In the signoff run of
+the second cut it gave 3.28 ns at tt, 5.55 ns at slow, 2.03 ns at fast, 3.24 ns at sf and 3.30 ns at fs, so
+the case is kept as the row detect_delay_low at 10 ns. With the first cut of the cell, a private run of the
+same step gave 4.57 ns at tt and 6.69 ns at slow.
+
+## Benches
+
+- **Reset at time zero in co-simulation.** In the first wakeup run at slow the code read 4 with the droop flag
+  at ready, after both wake-ups. The co-simulated controller had never reset its trim registers. rst_n was low
+  from time zero, so Icarus saw no edge on it, and with pd high the controller's clock had no edge either. The
+  trim came out as code 0, whose threshold lies below tap 7 at slow. The whole-macro benches now start with
+  rst_n high and pull it low at 10 ns, which gives the RTL its reset edge. The synthesised controller resets
+  on the level and needs no such start.
