@@ -421,7 +421,7 @@ module rds_ctrl_tb;
     check(trim === 4'd7 && cal_ok === 1'b1, "widest window 1..14 gives trim 7");
   endtask
 
-  // Case: failed calibration restores the old trim and keeps ready low for one dwell (fix b)
+  // Case: failed calibration restores the old trim and keeps ready low for one dwell (review case 14)
   task automatic case_fail_dwell();
     int low_clocks;
     fresh_start();
@@ -443,7 +443,7 @@ module rds_ctrl_tb;
                                          low_clocks, DWELL));
   endtask
 
-  // Case: pd rises while the pin clock is high around the commit (fix a). The NAND gives the
+  // Case: pd rises while the pin clock is high around the commit (review case 13). The NAND gives the
   // controller an extra edge while pd clears its state.
   task automatic case_race();
     logic [3:0] state_at;

@@ -20,7 +20,33 @@ power-down and centres a common four-bit trim between the 7/15 and 8/15 taps whi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists with the kit's models, in `signoff run signoff/rds.toml`
+as `make test` runs it on a clean clone. Rows at every corner give tt, slow, fast, sf and fs in that order.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| detect_delay, 1.2 V to 1.0 V step to droop flag | at most 10 ns | 2.42, 3.56, 1.69, 2.28, 2.59 ns | met |
+| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.28, 5.55, 2.03, 3.24, 3.30 ns | met |
+| min_droop, after calibration | at most 130 mV | 80.1, 78.1, 64.5, 80.1, 79.1 mV | met |
+| min_droop_mismatch, 30 samples at tt | at most 130 mV | 61.5 to 89.8 mV | met |
+| min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 82.0, 80.1, 79.1 mV | stretch |
+| min_droop_stretch | at most 100 mV | as min_droop | stretch, met |
+| flag_hold, fast | at least 100 ns | 298 ns | met |
+| ramp_no_flag | 0 flags | 0 at every corner | met |
+| active_current, tt | at most 60 uA | 41.8 uA | met |
+| pd_current, fast | at most 1 uA | 3.69 uA | open |
+| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | met |
+| wake_code, slow, 19.2 and 50 MHz | 0 errors | 0 | met |
+| function_typ, whole macro at tt | 0 errors | MACRO_ERRORS | MACRO_STATUS |
+| function_corners | 0 errors | 0 at every corner | met |
+| calibration_accepted | 1 | 1 at every corner | met |
+| model_agreement, logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not built | open |
+
+The cell benches print what the budgets assume. The largest trim step is 10.6, 9.6, 11.5, 9.5 and 9.4 mV and
+the span of the 16 codes is 157, 142, 157, 142 and 137 mV. The VDD/2 node follows 0.496 to 0.509 of a
+200 mV fall 5 ns after it, and the slave couples 0.013 to 0.017 of a step onto its tap. Open items and their
+reasons are in signoff/pending, design failures in doc/design_notes.md and the review in
+doc/design_review.rst.
 
 ## Running it
 
