@@ -56,8 +56,9 @@ and which test or run covers it now. Rows marked *open* are on the pending list 
    * - R7
      - A droop from 1.08 V to 0.9 V at slow puts the slave in weak inversion, estimated near 35 ns.
      - serious
-     - The case is run and recorded in the design notes. It becomes a row once met, else it stays listed.
-     - droop_step from 1.08 V to 0.9 V at tt and slow, *open*
+     - The case runs at every corner in its own bench and is kept as a row at 10 ns. It gave 5.55 ns at slow
+       and 3.28 ns at tt, well under the estimate.
+     - detect_delay_low row (droop_low bench)
    * - R8
      - A window that runs off code 0 biases the midpoint by two codes while the calibration reports success.
      - minor

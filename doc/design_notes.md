@@ -89,3 +89,8 @@ same step gave 4.57 ns at tt and 6.69 ns at slow.
   trim came out as code 0, whose threshold lies below tap 7 at slow. The whole-macro benches now start with
   rst_n high and pull it low at 10 ns, which gives the RTL its reset edge. The synthesised controller resets
   on the level and needs no such start.
+- **Whole-macro run time.** The macro bench with a 1 ns step ceiling passed the 30 minutes that a bench may take
+  while the rest of the configuration shared the cores. Its step ceiling is now 4 ns, its limit 100 minutes,
+  and the co-simulated benches come first in signoff/rds.toml. With the 4 ns ceiling the run stopped with
+  'timestep too small' at 8.6 us, after a trim step of the calibration, the failure that the core benches met
+  before. The charge tolerance of 1e-16 that cleared it there is set in the whole-macro benches too.
