@@ -5,9 +5,6 @@
 .include $ROOT/spice/rds_ctrl_cosim.spice
 .include $ROOT/spice/rds_top.spice
 
-* The cells' slow output edges after a trim step stop the default transient with 'timestep too small'
-.option chgtol=1e-16
-
 Vrail rail 0 {vdd}
 Rrail rail vdd 1
 Vbench vbench 0 {vdd}
@@ -54,7 +51,7 @@ C17 trim3 0 10f
 
 .control
 save vdd pd code0 code1 code2 droop over ready therm3 therm4
-tran 4n 14.8u
+tran 1n 14.8u
 meas tran vdd_rest find v(vdd) at=1u
 let th = 0.5*vdd_rest
 

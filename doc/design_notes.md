@@ -93,4 +93,5 @@ same step gave 4.57 ns at tt and 6.69 ns at slow.
   while the rest of the configuration shared the cores. Its step ceiling is now 4 ns, its limit 100 minutes,
   and the co-simulated benches come first in signoff/rds.toml. With the 4 ns ceiling the run stopped with
   'timestep too small' at 8.6 us, after a trim step of the calibration, the failure that the core benches met
-  before. The charge tolerance of 1e-16 that cleared it there is set in the whole-macro benches too.
+  before. The charge tolerance of 1e-16 that cleared it there is set in the macro bench too. The wakeup bench, which
+  makes no trim step, keeps the 1 ns ceiling and the default tolerance, with which it passed.
