@@ -5,9 +5,6 @@
 .include $ROOT/spice/rds_ctrl_cosim.spice
 .include $ROOT/spice/rds_top.spice
 
-* The cells' slow output edges after a trim step stop the default transient with 'timestep too small'
-.option chgtol=1e-16
-
 * monitored rail through 1 ohm, 200 ps edges
 .param t1=26.5u t2=29u t3=31.5u hold=100n edge=200p
 Vrail rail 0 PWL(0 {vdd}
@@ -56,7 +53,7 @@ C17 trim3 0 10f
 
 .control
 save vdd code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3
-tran 4n 34u
+tran 1n 34u
 let half = 0.5*v(vdd)
 
 * checks: time, expected code, droop, over, ready

@@ -90,8 +90,10 @@ same step gave 4.57 ns at tt and 6.69 ns at slow.
   rst_n high and pull it low at 10 ns, which gives the RTL its reset edge. The synthesised controller resets
   on the level and needs no such start.
 - **Whole-macro run time.** The macro bench with a 1 ns step ceiling passed the 30 minutes that a bench may take
-  while the rest of the configuration shared the cores. Its step ceiling is now 4 ns, its limit 100 minutes,
-  and the co-simulated benches come first in signoff/rds.toml. With the 4 ns ceiling the run stopped with
-  'timestep too small' at 8.6 us, after a trim step of the calibration, the failure that the core benches met
-  before. The charge tolerance of 1e-16 that cleared it there is set in the macro bench too. The wakeup bench, which
-  makes no trim step, keeps the 1 ns ceiling and the default tolerance, with which it passed.
+  while the rest of the configuration shared the cores. A 4 ns ceiling did not help, since the step is set by
+  the clock edges and the bridges far below it, and that run stopped with 'timestep too small' at 8.6 us,
+  where all four trim bits flip from code 7 to 8. The charge tolerance of 1e-16 that clears this in the core
+  benches made the co-simulated benches more than twice as slow (wakeup at slow took over 55 CPU minutes
+  against 23.5), which does not fit in CI. The macro and wakeup benches therefore keep the 1 ns ceiling and the
+  default tolerance, and the macro bench may take 100 minutes. This stays open until the co-simulated
+  benches are made faster.
