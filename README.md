@@ -20,8 +20,9 @@ power-down and centres a common four-bit trim between the 7/15 and 8/15 taps whi
 
 ## Results
 
-Every figure below comes from the schematic netlists with the kit's models, in `signoff run signoff/rds.toml`
-as `make test` runs it on a clean clone. Rows at every corner give tt, slow, fast, sf and fs in that order.
+Every figure below comes from the schematic netlists with the kit's models, in one `signoff run signoff/rds.toml`
+on the second cut of the cell. The wake-up figures come from `signoff sim signoff/rds.toml wakeup --corner slow`
+on the same netlists. Rows at every corner give tt, slow, fast, sf and fs in that order.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
