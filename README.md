@@ -38,7 +38,7 @@ on the same netlists. Rows at every corner give tt, slow, fast, sf and fs in tha
 | pd_current, fast | at most 1 uA | 3.69 uA | open |
 | wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | met |
 | wake_code, slow, 19.2 and 50 MHz | 0 errors | 0 | met |
-| function_typ, whole macro at tt | 0 errors | not yet measured to its end, see doc/design_notes.md | open |
+| function_typ, whole macro at tt | 0 errors | not yet measured to its end, see doc/design_notes.md | not yet seen |
 | function_corners | 0 errors | 0 at every corner | met |
 | calibration_accepted | 1 | 1 at every corner | met |
 | model_agreement, logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not built | open |
@@ -62,8 +62,9 @@ failed is on the list of open items in signoff/pending.
 
 `.ci/run` installs what the tests need and calls `make test`. On this 8-core machine a clean-clone run spends
 about 2 minutes building and testing the logic and about 17 minutes on every bench but two. The co-simulated
-macro and wakeup benches start last and take about 30 and 25 minutes of CPU time alone, longer when they
-share the cores, so a whole run takes about 50 to 70 minutes, over the 30 minutes that CI aims at.
+macro and wakeup benches start last. The wakeup bench took 23.5 minutes of CPU time, and a copy of the macro
+bench cut at 20.5 us took 32, which puts the whole macro near 55, so a whole run takes about 75 to 80 minutes,
+over the 30 minutes that CI aims at.
 
 ## Files
 
