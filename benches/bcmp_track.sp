@@ -9,17 +9,26 @@ Vrail rail 0 PWL(0 {vdd} {t1} {vdd} {t1+0.2n} {vdd-0.2*son} {t2} {vdd-0.2*son} {
 Rrail rail vdd 1
 Vbench vbench 0 {vdd}
 
-* code 8 and power-down through kit buffers from the bench supply
+* trim code and power-down through kit buffers from the bench supply
+.param code=8
+Vs0 s0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vs1 s1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vs2 s2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vs3 s3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vsb0 sb0 0 {vdd-vdd*(floor(code/1)-2*floor(code/2))}
+Vsb1 sb1 0 {vdd-vdd*(floor(code/2)-2*floor(code/4))}
+Vsb2 sb2 0 {vdd-vdd*(floor(code/4)-2*floor(code/8))}
+Vsb3 sb3 0 {vdd-vdd*(floor(code/8)-2*floor(code/16))}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Xd0 trim0 lo vbench 0 sg13g2_buf_1
-Xd1 trim1 lo vbench 0 sg13g2_buf_1
-Xd2 trim2 lo vbench 0 sg13g2_buf_1
-Xd3 trim3 hi vbench 0 sg13g2_buf_1
-Xdb0 trimb0 hi vbench 0 sg13g2_buf_1
-Xdb1 trimb1 hi vbench 0 sg13g2_buf_1
-Xdb2 trimb2 hi vbench 0 sg13g2_buf_1
-Xdb3 trimb3 lo vbench 0 sg13g2_buf_1
+Xd0 trim0 s0 vbench 0 sg13g2_buf_1
+Xd1 trim1 s1 vbench 0 sg13g2_buf_1
+Xd2 trim2 s2 vbench 0 sg13g2_buf_1
+Xd3 trim3 s3 vbench 0 sg13g2_buf_1
+Xdb0 trimb0 sb0 vbench 0 sg13g2_buf_1
+Xdb1 trimb1 sb1 vbench 0 sg13g2_buf_1
+Xdb2 trimb2 sb2 vbench 0 sg13g2_buf_1
+Xdb3 trimb3 sb3 vbench 0 sg13g2_buf_1
 Xdpd pd lo vbench 0 sg13g2_buf_1
 Xdpdb pdb hi vbench 0 sg13g2_buf_1
 
@@ -34,8 +43,16 @@ Vsub sub! 0 0
 Xdut vdd 0 tap pd pdb trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 qb rds_bcmp
 Cload qb 0 10f
 
+* Frozen copy for the threshold share. Its supply and master output are forced to what the DUT
+* shows at a given time, and a DC sweep of its tap finds where the slave then switches.
+Vfz frozen_vdd 0 {vdd}
+Vfc xfrozen.vc 0 {vdd/2}
+Vft frozen_tap 0 {vdd/2}
+Xfrozen frozen_vdd 0 frozen_tap pd pdb trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 frozen_qb rds_bcmp
+Cfrozen frozen_qb 0 10f
+
 .control
-save v(vdd) v(tap) v(qb) v(xdut.mid) v(tsrc)
+save v(vdd) v(tap) v(qb) v(xdut.mid) v(xdut.vc) v(tsrc) v(frozen_qb)
 * threshold at the corner's supply from a slow ramp of the tap source, up and down
 tran 5n 8.5u
 meas tran vd0 find v(vdd) at=0.4u
@@ -57,6 +74,12 @@ alterparam dstep = 0.14
 alterparam son = 1
 reset
 tran 0.1n 5u
+meas tran c0 find v(xdut.vc) at=1.499u
+meas tran c5 find v(xdut.vc) at=1.505u
+meas tran c50 find v(xdut.vc) at=1.55u
+meas tran cr0 find v(xdut.vc) at=2.999u
+meas tran cr5 find v(xdut.vc) at=3.005u
+meas tran cr50 find v(xdut.vc) at=3.05u
 meas tran m0 find v(xdut.mid) at=1.499u
 meas tran d0 find v(vdd) at=1.499u
 meas tran m5 find v(xdut.mid) at=1.505u
@@ -88,5 +111,49 @@ echo "rho_rise_5ns = $&rho_rise_5ns"
 echo "rho_rise_50ns = $&rho_rise_50ns"
 echo "kick = $&kick"
 echo "delay_ns = $&delay"
+
+* slave threshold with the state frozen before each step and 5 ns and 50 ns after it
+set step_plot = $curplot
+setplot const
+compose frozen_vdd_at values 0 0 0 0 0 0
+compose frozen_vc_at values 0 0 0 0 0 0
+compose frozen_th values 0 0 0 0 0 0
+setplot $step_plot
+let const.frozen_vdd_at[0] = d0
+let const.frozen_vdd_at[1] = d5
+let const.frozen_vdd_at[2] = d50
+let const.frozen_vdd_at[3] = e0
+let const.frozen_vdd_at[4] = e5
+let const.frozen_vdd_at[5] = e50
+let const.frozen_vc_at[0] = c0
+let const.frozen_vc_at[1] = c5
+let const.frozen_vc_at[2] = c50
+let const.frozen_vc_at[3] = cr0
+let const.frozen_vc_at[4] = cr5
+let const.frozen_vc_at[5] = cr50
+setplot const
+let frozen_k = 0
+while frozen_k lt 6
+  let frozen_d = frozen_vdd_at[frozen_k]
+  let frozen_c = frozen_vc_at[frozen_k]
+  let frozen_half = frozen_d/2
+  let frozen_from = frozen_half - 0.25
+  let frozen_to = frozen_half + 0.25
+  alter Vfz dc = $&frozen_d
+  alter Vfc dc = $&frozen_c
+  dc Vft $&frozen_from $&frozen_to 0.25m
+  meas dc frozen_cross find v(frozen_tap) when v(frozen_qb)=$&frozen_half cross=1
+  let const.frozen_th[frozen_k] = frozen_cross
+  setplot const
+  let frozen_k = frozen_k + 1
+end
+let share_fall_5ns = (frozen_th[1] - frozen_th[0])/(frozen_vdd_at[1] - frozen_vdd_at[0])
+let share_fall_50ns = (frozen_th[2] - frozen_th[0])/(frozen_vdd_at[2] - frozen_vdd_at[0])
+let share_rise_5ns = (frozen_th[4] - frozen_th[3])/(frozen_vdd_at[4] - frozen_vdd_at[3])
+let share_rise_50ns = (frozen_th[5] - frozen_th[3])/(frozen_vdd_at[5] - frozen_vdd_at[3])
+echo "share_fall_5ns = $&share_fall_5ns"
+echo "share_fall_50ns = $&share_fall_50ns"
+echo "share_rise_5ns = $&share_rise_5ns"
+echo "share_rise_50ns = $&share_rise_50ns"
 .endc
 .end

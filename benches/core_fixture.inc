@@ -1,21 +1,45 @@
-* Core and encoder on the monitored rail vdd, with the bench drivers and 10 fF loads
+* Core with the header, the encoder on vdd_sw and the always-on clamps as in the macro, bench drivers and 10 fF loads
 
 .include $ROOT/spice/rds_core.spice
 .include $ROOT/build/synth/rds_encoder.spice
+.include $ROOT/build/synth/rds_keep.spice
 .include $ROOT/benches/trim_drive.inc
 
 * With the default charge tolerance the transient stalled with 'timestep too small' after
 * trim steps, where a cell output switches slowly. 1e-16 cleared every case we met.
 .option chgtol=1e-16
 
+* The core takes the bench's trim directly, so each transient starts from the code under test.
+* The trim clamps of the always-on block are held at code 0 and drive no load.
 Xcore vdd 0 pd trim0 trim1 trim2 trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
 
-* encoder on the monitored rail, ready held high
-Vready ready_src 0 {vdd}
-Xdrv_ready ready ready_src vbench 0 sg13g2_buf_1
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
-+ droop over vdd 0 rds_encoder
+* switched rail and the power-down inverter of the macro
+* The operating point holds vdd_sw at vdd and then lets it go. Found on its own behind the header,
+* it failed to converge at several corners and codes, where a 1 ohm short converged every time.
+Xheader vdd 0 pd vdd_sw rds_header
+.ic v(vdd_sw)={vdd}
+Xinv_pd pdb pd vdd 0 sg13g2_inv_1
+
+* reset, then three edges of the clock NAND2 output to release the synchroniser
+Vrst rst_src 0 PWL(0 0 1n 0 1.2n {vdd})
+Vclk clk_src 0 PWL(0 {vdd} 2n {vdd} 2.2n 0 4n 0 4.2n {vdd} 6n {vdd} 6.2n 0 8n 0 8.2n {vdd}
++ 10n {vdd} 10.2n 0 12n 0 12.2n {vdd})
+Xdrv_rst rst_n rst_src vbench 0 sg13g2_buf_1
+Xdrv_clk clk_n clk_src vbench 0 sg13g2_buf_1
+
+* what the controller would drive from vdd_sw: ready high and no strobes
+Xready_tie ready_sw vdd_sw 0 sg13g2_tiehi
+Xlow_tie low_sw vdd_sw 0 sg13g2_tielo
+Xhigh_tie high_sw vdd_sw 0 sg13g2_tiehi
+Xready_n ready_n ready_sw vdd_sw 0 sg13g2_inv_1
+
+Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready_sw code_n0 code_n1 code_n2 droop_n over_n vdd_sw 0 rds_encoder
+
+Xkeep clk_n rst_n pdb qb0 qb1 qb2 qb3 qb4 qb5 qb6
++ low_sw low_sw high_sw high_sw high_sw high_sw low_sw high_sw low_sw low_sw
++ high_sw high_sw high_sw high_sw ready_n code_n0 code_n1 code_n2 droop_n over_n
++ awake select kept_trim0 kept_trim1 kept_trim2 kept_trim3 core_trim0 core_trim1 core_trim2 core_trim3
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready cal_ok vdd 0 rds_keep
 
 * 10 fF on every output
 Ctherm0 therm0 0 10f
@@ -30,3 +54,9 @@ Ccode1 code1 0 10f
 Ccode2 code2 0 10f
 Cdroop droop 0 10f
 Cover over 0 10f
+Cready ready 0 10f
+Ccal_ok cal_ok 0 10f
+Ckept_trim0 kept_trim0 0 10f
+Ckept_trim1 kept_trim1 0 10f
+Ckept_trim2 kept_trim2 0 10f
+Ckept_trim3 kept_trim3 0 10f

@@ -16,14 +16,14 @@ let trim_bit1 = 0
 let trim_bit2 = 0
 let trim_bit3 = 0
 
-* sweep, 700 ns a code
+* sweep, 350 ns a code, a little longer than the controller's 16-clock dwell at 50 MHz
 alterparam trim_sweep = 1
 reset
-tran 10n 11.2u
+tran 10n 5.6u
 
 * valid codes: therm[3] low (qb3 high) and therm[4] high (qb4 low)
 while trim_k lt 16
-  let trim_t = 700n*(trim_k + 1) - 20n
+  let trim_t = 350n*(trim_k + 1) - 20n
   meas tran trim_q3 find v(qb3) at=$&trim_t
   meas tran trim_q4 find v(qb4) at=$&trim_t
   meas tran trim_vdd find v(vdd) at=$&trim_t
@@ -41,7 +41,7 @@ end
 let const.trim_accepted = (trim_count gt 0) and (trim_count eq trim_hi - trim_lo + 1)
 let const.trim_accepted = trim_accepted and (trim_lo gt 0) and (trim_hi lt 15)
 
-* final check at the midpoint, 700 ns like one sweep step
+* final check at the midpoint, 350 ns like one sweep step
 if trim_accepted
   let const.trim_code = floor((trim_lo + trim_hi)/2)
   let const.trim_bit = floor(trim_code/trim_weight) - 2*floor(trim_code/(2*trim_weight))
@@ -55,10 +55,10 @@ if trim_accepted
   alterparam trim_b2 = $&trim_bit2
   alterparam trim_b3 = $&trim_bit3
   reset
-  tran 10n 700n
-  meas tran trim_q3 find v(qb3) at=680n
-  meas tran trim_q4 find v(qb4) at=680n
-  meas tran trim_vdd find v(vdd) at=680n
+  tran 10n 350n
+  meas tran trim_q3 find v(qb3) at=330n
+  meas tran trim_q4 find v(qb4) at=330n
+  meas tran trim_vdd find v(vdd) at=330n
   let const.trim_accepted = (trim_q3 gt trim_vdd/2) and (trim_q4 lt trim_vdd/2)
 end
 

@@ -1,6 +1,6 @@
 * rds_bcmp threshold at each trim code
 
-.param code=8
+.param code=8 code_after=8 switch_at=1
 .param ramp=3u span=0.25
 
 Vrail rail 0 {vdd}
@@ -9,14 +9,14 @@ Vbench vbench 0 {vdd}
 Vhalf half 0 {vdd/2}
 
 * trim code and power-down through kit buffers from the bench supply
-Vs0 s0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vs1 s1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vs2 s2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vs3 s3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vsb0 sb0 0 {vdd-vdd*(floor(code/1)-2*floor(code/2))}
-Vsb1 sb1 0 {vdd-vdd*(floor(code/2)-2*floor(code/4))}
-Vsb2 sb2 0 {vdd-vdd*(floor(code/4)-2*floor(code/8))}
-Vsb3 sb3 0 {vdd-vdd*(floor(code/8)-2*floor(code/16))}
+Vs0 s0 0 PWL(0 {vdd*(floor(code/1)-2*floor(code/2))} {switch_at} {vdd*(floor(code/1)-2*floor(code/2))} {switch_at+200p} {vdd*(floor(code_after/1)-2*floor(code_after/2))})
+Vs1 s1 0 PWL(0 {vdd*(floor(code/2)-2*floor(code/4))} {switch_at} {vdd*(floor(code/2)-2*floor(code/4))} {switch_at+200p} {vdd*(floor(code_after/2)-2*floor(code_after/4))})
+Vs2 s2 0 PWL(0 {vdd*(floor(code/4)-2*floor(code/8))} {switch_at} {vdd*(floor(code/4)-2*floor(code/8))} {switch_at+200p} {vdd*(floor(code_after/4)-2*floor(code_after/8))})
+Vs3 s3 0 PWL(0 {vdd*(floor(code/8)-2*floor(code/16))} {switch_at} {vdd*(floor(code/8)-2*floor(code/16))} {switch_at+200p} {vdd*(floor(code_after/8)-2*floor(code_after/16))})
+Vsb0 sb0 0 PWL(0 {vdd-vdd*(floor(code/1)-2*floor(code/2))} {switch_at} {vdd-vdd*(floor(code/1)-2*floor(code/2))} {switch_at+200p} {vdd-vdd*(floor(code_after/1)-2*floor(code_after/2))})
+Vsb1 sb1 0 PWL(0 {vdd-vdd*(floor(code/2)-2*floor(code/4))} {switch_at} {vdd-vdd*(floor(code/2)-2*floor(code/4))} {switch_at+200p} {vdd-vdd*(floor(code_after/2)-2*floor(code_after/4))})
+Vsb2 sb2 0 PWL(0 {vdd-vdd*(floor(code/4)-2*floor(code/8))} {switch_at} {vdd-vdd*(floor(code/4)-2*floor(code/8))} {switch_at+200p} {vdd-vdd*(floor(code_after/4)-2*floor(code_after/8))})
+Vsb3 sb3 0 PWL(0 {vdd-vdd*(floor(code/8)-2*floor(code/16))} {switch_at} {vdd-vdd*(floor(code/8)-2*floor(code/16))} {switch_at+200p} {vdd-vdd*(floor(code_after/8)-2*floor(code_after/16))})
 Vspd spd 0 0
 Vspdb spdb 0 {vdd}
 Xd0 trim0 s0 vbench 0 sg13g2_buf_1
@@ -37,7 +37,7 @@ Xdut vdd 0 tap pd pdb trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 qb rds
 Cload qb 0 10f
 
 .control
-save v(tap) v(qb) v(half)
+save v(tap) v(qb) v(half) v(xdut.mid)
 let th = vector(16)
 let vd = vector(1)
 let k = 0
@@ -100,5 +100,32 @@ echo "offset_mv = $&offset"
 echo "step_max_mv = $&stepmax"
 echo "step_min_mv = $&stepmin"
 echo "span_mv = $&span"
+
+* VDD/2 node after the largest jump (15 to 0) and the largest one-code step (7 to 8), with the
+* tap parked at mid-rail. The residual is read one 16-clock dwell at 50 MHz after the change.
+compose jump_from values 15 7
+compose jump_to values 0 8
+let residual = vector(2)
+let k = 0
+while k lt 2
+  let jump_a = jump_from[k]
+  let jump_b = jump_to[k]
+  alterparam code = $&jump_a
+  alterparam code_after = $&jump_b
+  alterparam switch_at = 200n
+  alterparam span = 0
+  reset
+  tran 1n 1.4u
+  meas tran mid_dwell find v(xdut.mid) at=520.2n
+  meas tran mid_final find v(xdut.mid) at=1.4u
+  let const.residual[k] = 1000*abs(mid_dwell - mid_final)
+  destroy
+  setplot const
+  let k = k + 1
+end
+let residual_jump_mv = residual[0]
+let residual_step_mv = residual[1]
+echo "residual_jump_mv = $&residual_jump_mv"
+echo "residual_step_mv = $&residual_step_mv"
 .endc
 .end

@@ -2,12 +2,13 @@
 
 .include $ROOT/spice/rds_core.spice
 .include $ROOT/build/synth/rds_encoder.spice
+.include $ROOT/build/synth/rds_keep.spice
 .include $ROOT/spice/rds_ctrl_cosim.spice
 .include $ROOT/spice/rds_top.spice
+.include $ROOT/benches/top_fixture.inc
 
 Vrail rail 0 {vdd}
 Rrail rail vdd 1
-Vbench vbench 0 {vdd}
 
 * 19.2 MHz until 10 us, then 50 MHz, chosen by a kit mux on the bench supply
 .param tslow=52.083n tfast=20n
@@ -21,33 +22,6 @@ Xmux clk_src clk_slow clk_fast sel vbench 0 sg13g2_mux2_1
 Vrst rst_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 50n 0 50.2n {vdd})
 Vpd pd_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 9u 0 9.0002u {vdd} 11u {vdd} 11.0002u 0)
 Vcal cal_src 0 0
-Xdrv_clk clk clk_src vbench 0 sg13g2_buf_1
-Xdrv_rst rst_n rst_src vbench 0 sg13g2_buf_1
-Xdrv_pd pd pd_src vbench 0 sg13g2_buf_1
-Xdrv_cal cal_start cal_src vbench 0 sg13g2_buf_1
-
-Xtop vdd 0 clk rst_n pd cal_start
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
-+ droop over ready cal_ok trim0 trim1 trim2 trim3 rds_top
-
-C0 therm0 0 10f
-C1 therm1 0 10f
-C2 therm2 0 10f
-C3 therm3 0 10f
-C4 therm4 0 10f
-C5 therm5 0 10f
-C6 therm6 0 10f
-C7 code0 0 10f
-C8 code1 0 10f
-C9 code2 0 10f
-C10 droop 0 10f
-C11 over 0 10f
-C12 ready 0 10f
-C13 cal_ok 0 10f
-C14 trim0 0 10f
-C15 trim1 0 10f
-C16 trim2 0 10f
-C17 trim3 0 10f
 
 .control
 save vdd pd code0 code1 code2 droop over ready therm3 therm4

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of the sensor was reviewed before any design work by working concrete failing cases through it by
-hand. A second reading of the plan added cases 11 to 14. Each row gives the case, its severity, what we changed
-and which test or run covers it now. Rows marked *open* are on the pending list with the reason.
+hand. A second reading of the plan added cases 11 to 14. Two later changes of architecture got the same kind
+of review: the resistive VDD/2 string of the cell (D1 to D5) and the two power domains of the logic (P1 to P7).
+Each row gives the case, its severity, what we changed and which test or run covers it now. Rows marked *open*
+are on the pending list with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +87,10 @@ and which test or run covers it now. Rows marked *open* are on the pending list 
      - The flag hold and the delay to the droop flag are never measured after extraction. core_step stops at the
        core's droop bit.
      - serious
-     - core_step will run the trim search on the extracted core with the synthesised encoder and its load, and
-       measure at the droop flag. A 100 ns hold row at fast, 105 C joins it.
-     - *open*, the core is not drawn yet
+     - The models configuration lists the drawn core with its layout, so droop_step, droop_low and every other
+       bench that instantiates the core simulate it extracted, with the encoder, header and clamps of the macro.
+       core_step keeps the row on the core alone.
+     - detect_delay, detect_delay_low and flag_hold rows on the extracted core, core_delay row
    * - 13
      - pd rising while clk is high makes an extra active edge in the cycle that loads a new trim, while pd resets
        the state feeding the trim registers. The kept trim can mix into 0 or 15.
@@ -99,5 +102,84 @@ and which test or run covers it now. Rows marked *open* are on the pending list 
      - After a failed calibration the cells return from code 15 to the old trim, and ready rises before the
        VDD/2 node has settled, passing a false flag.
      - serious
-     - After a failed calibration the old trim is restored and ready waits one 32-clock dwell.
+     - After a failed calibration the old trim is restored and ready waits one dwell (16 clocks since the dwell
+       was cut, see P-rows below).
      - Directed controller test, ready after a failed calibration
+   * - D1
+     - The upper node capacitor had its bottom plate on the VDD/2 node, so after extraction its bottom-plate
+       parasitic would land on the node toward vss and move rho.
+     - minor
+     - All four capacitors of the cell (the VDD/2 node pair and the master-output pair) have their top plates on
+       the node and their bottom plates on the rails, in the schematic and in the layout.
+     - core_step prints rho of the cell on tap 7 after extraction
+   * - D2
+     - rho was read only on the VDD/2 node, while the slave threshold follows 0.58 of a fast step.
+     - minor
+     - bcmp_track now freezes the state 5 ns and 50 ns after a step and finds where the slave then switches. The
+       master-output capacitors are split 3:1 toward vdd, so the master output follows about its DC slope of 0.7
+       at once, and the threshold follows 0.52 to 0.57 of a fast step where it followed 0.57 to 0.59. The
+       code_levels bench prints the droop and overshoot at which each cell flips.
+     - bcmp_track share rows at every corner and at the crossings, code_level rows, core_step share after extraction
+   * - D3
+     - The threshold sigma came from 20 draws, whose upper bound passes the 4.5 mV budget line.
+     - minor
+     - ``make mismatch`` runs trim_sweep over 100 draws at tt, and the design notes record the sigma.
+     - make mismatch, recorded in the design notes
+   * - D4
+     - With wcs resistors and ff devices at -20 C the VDD/2 node settles with about 101 ns, not 85 ns.
+     - minor
+     - The dwell is set against the worst crossing and the largest code change. trim_sweep prints the node's error
+       one 16-clock dwell after the 7-to-8 step and after the 15-to-0 jump.
+     - dwell_step_residual row at every corner, crossing runs of trim_sweep
+   * - D5
+     - The VDD/2 string draws 0.94 uA a cell against the plan's 0.5 uA line.
+     - minor
+     - The active budget is restated at 5.5 uA a cell.
+     - active_current row
+   * - P1
+     - Ten kit flops, the load and trim multiplexers, AND2 clamps and the drivers kept in power-down come to about
+       1.03 uA, so the macro leaks about 1.3 uA.
+     - serious
+     - rds_keep holds only ten kit latches written by clamped strobes, the power-up synchroniser, NAND2 and NOR2
+       clamps and four multiplexers for the kept trim. The trim multiplexer of the cells sits in rds_ctrl on
+       vdd_sw. The always-on cells were counted from the Liberty before the RTL was written.
+     - pd_current row, and its split run per block
+   * - P2
+     - The switched flops can power up at FINISH or CHECK with their own release at 00, so ready rises early or a
+       random code is committed.
+     - serious
+     - The switched domain's only reset is the always-on synchroniser, which pd and rst_n hold. A transistor-level
+       bench starts from forced bad states, and the directed test deposits unknown and random values in every
+       switched register while pd is high.
+     - power_up row at slow and fast, directed logic test
+   * - P3
+     - A cal_start already high at the release leaves a synchroniser preset of ones, sees no edge, and ready later
+       rises with the old trim and cal_ok high.
+     - serious
+     - The cal_start synchroniser resets to zero, so a request still high at the release is served after the wake
+       count.
+     - Directed logic test, cal_start across the pd fall and raised in power-down
+   * - P4
+     - The detection benches read an encoder on vdd with ready from a driver, while the macro's pins come through a
+       switched encoder and an always-on clamp.
+     - serious
+     - The core benches' fixture puts the synthesised encoder on vdd_sw behind the header and reads droop and over
+       through rds_keep's clamps, as rds_top does.
+     - detect_delay, detect_delay_low, flag_hold and function_corners rows
+   * - P5
+     - A synchroniser on the raw clock pin would toggle in power-down, and always-on flops on the NAND2 output
+       would keep toggling after ready.
+     - minor
+     - The synchroniser runs on the NAND2 output, and the kept bits are latches written by strobes.
+     - pd_current row with clk at 50 MHz
+   * - P6
+     - With no decap cells in the flow, every clock edge's charge would come through the header.
+     - minor
+     - rds_header carries MOS decoupling of about 4 pF on vdd_sw, so the header carries the average current. Its
+       first width charged vdd_sw in 34.6 ns at slow, over one 50 MHz clock, so it is now 75 um wide.
+     - power_up_charge and power_up_dip rows, macro bench
+   * - P7
+     - A transistor-level power-up run to ready would take about an hour a corner.
+     - minor
+     - The power_up bench runs 200 ns from forced states and reads the pins and inner nets.
+     - CI time

@@ -3,13 +3,27 @@
 # The environment may carry another PDK, so the kit is named here
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LIBERTY_LEAKAGE := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-LOGIC_BLOCKS := rds_ctrl rds_encoder
+STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+LOGIC_BLOCKS := rds_ctrl rds_encoder rds_keep
+LOGIC_RTL := $(patsubst %,rtl/%.sv,$(LOGIC_BLOCKS))
 SYNTH_NETLISTS := $(patsubst %,$(BUILD)/synth/%.spice,$(LOGIC_BLOCKS))
 
 # Subcircuit port lines that rds_top.spice expects
-PORTS_rds_ctrl := clk rst_n pd cal_start tap7_high tap8_high trim_0 trim_1 trim_2 trim_3 ready cal_ok VDD VSS
-PORTS_rds_encoder := qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 ready therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 code_0 code_1 code_2 droop over VDD VSS
+PORTS_rds_ctrl := clk rst_n cal_start qb3 qb4 trim_0 trim_1 trim_2 trim_3 select
+PORTS_rds_ctrl += core_trim_n_0 core_trim_n_1 core_trim_n_2 core_trim_n_3 ready_n bank0_load bank1_load
+PORTS_rds_ctrl += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 select_load select_data_n
+PORTS_rds_ctrl += cal_ok_set cal_ok_clear VDD VSS
+PORTS_rds_encoder := qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 ready code_n_0 code_n_1 code_n_2 droop_n over_n
+PORTS_rds_encoder += VDD VSS
+PORTS_rds_keep := clk rst_n pdb qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 bank0_load bank1_load
+PORTS_rds_keep += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 select_load select_data_n
+PORTS_rds_keep += cal_ok_set cal_ok_clear core_trim_n_0 core_trim_n_1 core_trim_n_2 core_trim_n_3
+PORTS_rds_keep += ready_n code_n_0 code_n_1 code_n_2 droop_n over_n awake select
+PORTS_rds_keep += trim_0 trim_1 trim_2 trim_3 core_trim_0 core_trim_1 core_trim_2 core_trim_3
+PORTS_rds_keep += therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 code_0 code_1 code_2
+PORTS_rds_keep += droop over ready cal_ok VDD VSS
 
 .PHONY: logic-test logic-unit synth cosim
 
@@ -17,19 +31,28 @@ define need_tool
 @command -v $(1) >/dev/null || { echo "$(1) not found" >&2; exit 1; }
 endef
 
-# Directed bench
-$(BUILD)/ctrl/rds_ctrl_tb.vvp: tests/ctrl/rds_ctrl_tb.sv rtl/rds_ctrl.sv
+# Directed bench, on the kit's models of the cells that rds_keep instantiates. Icarus prints a
+# 'sorry' for each edge-sensitive ifnone path in the kit's specify blocks, which it ignores.
+$(BUILD)/ctrl/rds_ctrl_tb.vvp: tests/ctrl/rds_ctrl_tb.sv $(LOGIC_RTL)
 	$(call need_tool,iverilog)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	@for file in $(STDCELL_VERILOG); do test -f $$file || { echo "$$file not found" >&2; exit 1; }; done
+	iverilog -g2012 -Wall -o $@ $^ $(addprefix -l ,$(STDCELL_VERILOG)) 2> $(BUILD)/ctrl/compile.log; \
+	  status=$$?; grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' \
+	  $(BUILD)/ctrl/compile.log >&2; test $$status -eq 0
 
-logic-test: $(BUILD)/ctrl/rds_ctrl_tb.vvp
+# The bench deposits into every register of rds_ctrl, as many bits as the netlist has flops and latches
+logic-test: $(BUILD)/ctrl/rds_ctrl_tb.vvp $(BUILD)/synth/rds_ctrl.v
 	$(call need_tool,vvp)
 	vvp -n $< > $(BUILD)/ctrl/rds_ctrl_tb.log; status=$$?; \
 	  cat $(BUILD)/ctrl/rds_ctrl_tb.log; \
 	  test $$status -eq 0 || { echo "vvp exited with $$status" >&2; exit 1; }
 	@! grep -q '^FAIL' $(BUILD)/ctrl/rds_ctrl_tb.log
 	@grep -Eq '^RESULT checks [1-9][0-9]* failures 0$$' $(BUILD)/ctrl/rds_ctrl_tb.log
+	@registers=$$(grep -Ec '^ *sg13g2_(df|sdf|dl)[a-z0-9_]* ' $(BUILD)/synth/rds_ctrl.v); \
+	  deposited=$$(sed -n 's/^DEPOSIT bits \([0-9]*\)$$/\1/p' $(BUILD)/ctrl/rds_ctrl_tb.log); \
+	  test -n "$$deposited" -a "$$deposited" = "$$registers" || \
+	  { echo "bench deposits into $$deposited bits, rds_ctrl has $$registers flops and latches" >&2; exit 1; }
 
 logic-unit:
 	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py
@@ -50,14 +73,24 @@ $(BUILD)/synth/%.spice: $(BUILD)/synth/%.v scripts/verilog_to_spice.py
 synth: $(SYNTH_NETLISTS)
 	@for block in $(LOGIC_BLOCKS); do \
 	  TMPDIR=/tmp TOP=$$block NETLIST=$(BUILD)/synth/$$block.v SCRATCH=$(BUILD)/synth/$$block.count \
-	    LIBERTY=$(LIBERTY_TYP) yosys -q -c scripts/cell_count.tcl || exit 1; \
+	    LIBERTY=$(LIBERTY_TYP) LEAKAGE_LIBERTY=$(LIBERTY_LEAKAGE) \
+	    yosys -q -c scripts/cell_count.tcl || exit 1; \
 	done
 
-# d_cosim model of the controller
+# d_cosim models of the controller and of the always-on block
 
 $(BUILD)/cosim/rds_ctrl.vvp: rtl/rds_ctrl.sv
 	$(call need_tool,iverilog)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s rds_ctrl -o $@ $^
 
-cosim: $(BUILD)/cosim/rds_ctrl.vvp
+# rds_keep instantiates kit cells, so it is compiled with the kit's models where they lie
+$(BUILD)/cosim/rds_keep.vvp: rtl/rds_keep.sv
+	$(call need_tool,iverilog)
+	@mkdir -p $(@D)
+	@for file in $(STDCELL_VERILOG); do test -f $$file || { echo "$$file not found" >&2; exit 1; }; done
+	iverilog -g2012 -Wall -s rds_keep -o $@ $^ $(addprefix -l ,$(STDCELL_VERILOG)) 2> $(BUILD)/cosim/rds_keep.log; \
+	  status=$$?; grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' \
+	  $(BUILD)/cosim/rds_keep.log >&2; test $$status -eq 0
+
+cosim: $(BUILD)/cosim/rds_ctrl.vvp $(BUILD)/cosim/rds_keep.vvp

@@ -1,14 +1,17 @@
-// Thermometer decode and flags of the rebound droop sensor
+// Thermometer decode and flags of the rebound droop sensor, in the switched domain. The outputs are
+// active low, since each reaches its pin through a NOR2 clamp in rds_keep.
 `timescale 1ns / 1ps
 
 module rds_encoder (
   input  logic [6:0] qb,
   input  logic       ready,
-  output logic [6:0] therm,
-  output logic [2:0] code,
-  output logic       droop,
-  output logic       over
+  output logic [2:0] code_n,
+  output logic       droop_n,
+  output logic       over_n
 );
+
+  logic [6:0] therm;
+  logic [2:0] code;
 
   assign therm = ~qb;
 
@@ -19,7 +22,8 @@ module rds_encoder (
       code = code + 3'(therm[i]);
   end
 
-  assign droop = therm[3] & ready;
-  assign over  = ~therm[4] & ready;
+  assign code_n  = ~code;
+  assign droop_n = ~(therm[3] & ready);
+  assign over_n  = ~(~therm[4] & ready);
 
 endmodule

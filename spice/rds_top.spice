@@ -1,12 +1,12 @@
 * Rebound droop sensor macro
-* The controller and encoder subcircuits come from the synthesised netlists or the co-simulation
-* wrapper, which the deck includes beside this file.
+* The logic subcircuits come from the synthesised netlists (rds_ctrl may come from the co-simulation
+* wrapper instead), rds_header from its schematic, which the deck includes beside this file.
 
 .subckt rds_top vdd vss clk rst_n pd cal_start
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
 + droop over ready cal_ok trim0 trim1 trim2 trim3
 
-* input buffers
+* input buffers, always on
 Xbuf_rst rst_n_i rst_n vdd vss sg13g2_buf_1
 Xbuf_pd pd_i pd vdd vss sg13g2_buf_1
 Xbuf_cal cal_start_i cal_start vdd vss sg13g2_buf_1
@@ -15,14 +15,28 @@ Xbuf_cal cal_start_i cal_start vdd vss sg13g2_buf_1
 Xinv_pd pdb_i pd_i vdd vss sg13g2_inv_1
 Xclk_gate clk_ctrl clk pdb_i vdd vss sg13g2_nand2_1
 
-* analog core
-Xcore vdd vss pd_i trim0 trim1 trim2 trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
+* switched rail of rds_ctrl and rds_encoder, off while pd is high
+Xheader vdd vss pd_i vdd_sw rds_header
 
-* logic
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
-+ droop over vdd vss rds_encoder
-Xctrl clk_ctrl rst_n_i pd_i cal_start_i therm3 therm4
-+ trim0 trim1 trim2 trim3 ready cal_ok vdd vss rds_ctrl
+* analog core
+Xcore vdd vss pd_i core_trim0 core_trim1 core_trim2 core_trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
+
+* always-on state, power-up synchroniser and clamps
+Xkeep clk_ctrl rst_n_i pdb_i qb0 qb1 qb2 qb3 qb4 qb5 qb6 bank0_load bank1_load
++ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
++ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n code_n0 code_n1 code_n2 droop_n over_n
++ awake select trim0 trim1 trim2 trim3 core_trim0 core_trim1 core_trim2 core_trim3
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready cal_ok
++ vdd vss rds_keep
+
+* switched domain
+* awake reaches every flop of rds_ctrl through one buffer on vdd_sw, so that the synchroniser's
+* flop only drives the clamps and shuts them before rds_ctrl's own reset arrives
+Xbuf_release ctrl_rst_n awake vdd_sw vss sg13g2_buf_2
+Xctrl clk_ctrl ctrl_rst_n cal_start_i qb3 qb4 trim0 trim1 trim2 trim3 select
++ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n bank0_load bank1_load
++ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
++ vdd_sw vss rds_ctrl
+Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready code_n0 code_n1 code_n2 droop_n over_n vdd_sw vss rds_encoder
 
 .ends rds_top

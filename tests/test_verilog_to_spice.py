@@ -76,3 +76,12 @@ def test_port_short_fails():
     kit = verilog_to_spice.read_kit(KIT_SPICE)
     with pytest.raises(verilog_to_spice.ConversionError, match="shorts"):
         verilog_to_spice.convert(text, kit)
+
+
+def test_generate_block_names(tmp_path):
+    result, output = run("v2s_generate.v", KIT_SPICE, tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert ".subckt clamps a_0 a_1 b y_0 y_1 VDD VSS" in lines
+    assert "Xclamp_0__gate y_0 a_0 b VDD VSS sg13g2_nor2_1" in lines
+    assert "Xclamp_1__gate y_1 a_1 b VDD VSS sg13g2_nor2_1" in lines

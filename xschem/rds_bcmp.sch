@@ -21,13 +21,13 @@ C {opin.sym} -400 -80 0 0 {name=p14 lab=qb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mcut l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 3 0 {name=l1 sig_type=std_logic lab=vdd}
-N 20 30 20 50 {lab=top}
-C {lab_pin.sym} 20 50 1 0 {name=l2 sig_type=std_logic lab=top}
+N 20 30 20 50 {lab=cutm}
+C {lab_pin.sym} 20 50 1 0 {name=l2 sig_type=std_logic lab=cutm}
 N -20 0 -40 0 {lab=pd}
 C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=pd}
 N 20 0 40 0 {lab=vdd}
 C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {cut on pd, 1 um for pd leakage} 60 -10 0 0 0.2 0.2 {}
+T {cut on pd, stacked with Mcut2 for pd leakage} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=Ru0 w=0.70e-6 l=5.32e-6 model=rhigh body=vdd spiceprefix=X b=0 m=1}
 N 700 -30 700 -50 {lab=top}
 C {lab_pin.sym} 700 -50 3 0 {name=l5 sig_type=std_logic lab=top}
@@ -231,11 +231,11 @@ N 2120 800 2140 800 {lab=vss}
 C {lab_pin.sym} 2140 800 2 0 {name=l78 sig_type=std_logic lab=vss}
 T {parks the tap on pd} 2160 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 800 0 0 {name=Cmu model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-N 2800 770 2800 750 {lab=vdd}
-C {lab_pin.sym} 2800 750 3 0 {name=l79 sig_type=std_logic lab=vdd}
-N 2800 830 2800 850 {lab=mid}
-C {lab_pin.sym} 2800 850 1 0 {name=l80 sig_type=std_logic lab=mid}
-T {VDD/2 node to vdd, matched to Cmd, sized for 85 ns settling at slow} 2860 790 0 0 0.2 0.2 {}
+N 2800 770 2800 750 {lab=mid}
+C {lab_pin.sym} 2800 750 3 0 {name=l79 sig_type=std_logic lab=mid}
+N 2800 830 2800 850 {lab=vdd}
+C {lab_pin.sym} 2800 850 1 0 {name=l80 sig_type=std_logic lab=vdd}
+T {VDD/2 node to vdd, top plate on the node, matched to Cmd, sized for 85 ns settling at slow} 2860 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 800 0 0 {name=Cmd model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 N 3500 770 3500 750 {lab=mid}
 C {lab_pin.sym} 3500 750 3 0 {name=l81 sig_type=std_logic lab=mid}
@@ -252,12 +252,12 @@ C {lab_pin.sym} -40 1000 0 0 {name=l85 sig_type=std_logic lab=mid}
 N 20 1000 40 1000 {lab=vdd}
 C {lab_pin.sym} 40 1000 2 0 {name=l86 sig_type=std_logic lab=vdd}
 T {gate load to vdd, balances the master NMOS gate} 60 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1000 0 0 {name=Cwm model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 1000 0 0 {name=Cwm model=cparasitic C=6f spiceprefix=X}
 N 700 970 700 950 {lab=mid}
 C {lab_pin.sym} 700 950 3 0 {name=l87 sig_type=std_logic lab=mid}
 N 700 1030 700 1050 {lab=vss}
 C {lab_pin.sym} 700 1050 1 0 {name=l88 sig_type=std_logic lab=vss}
-T {VDD/2 node wiring, about 60 um} 760 990 0 0 0.2 0.2 {}
+T {VDD/2 node wiring to vss, 5.9 fF extracted} 760 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=Mmp l=1.4u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 970 1420 950 {lab=vdd}
 C {lab_pin.sym} 1420 950 3 0 {name=l89 sig_type=std_logic lab=vdd}
@@ -271,8 +271,8 @@ T {master, copy of the slave} 1460 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=Mmn l=7u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 970 2120 950 {lab=vc}
 C {lab_pin.sym} 2120 950 3 0 {name=l93 sig_type=std_logic lab=vc}
-N 2120 1030 2120 1050 {lab=vss}
-C {lab_pin.sym} 2120 1050 1 0 {name=l94 sig_type=std_logic lab=vss}
+N 2120 1030 2120 1050 {lab=mcs}
+C {lab_pin.sym} 2120 1050 1 0 {name=l94 sig_type=std_logic lab=mcs}
 N 2080 1000 2060 1000 {lab=mid}
 C {lab_pin.sym} 2060 1000 0 0 {name=l95 sig_type=std_logic lab=mid}
 N 2120 1000 2140 1000 {lab=vss}
@@ -301,31 +301,31 @@ T {self-bias half} 3560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mmcc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1170 20 1150 {lab=mcs}
 C {lab_pin.sym} 20 1150 3 0 {name=l105 sig_type=std_logic lab=mcs}
-N 20 1230 20 1250 {lab=vss}
-C {lab_pin.sym} 20 1250 1 0 {name=l106 sig_type=std_logic lab=vss}
+N 20 1230 20 1250 {lab=mcs2}
+C {lab_pin.sym} 20 1250 1 0 {name=l106 sig_type=std_logic lab=mcs2}
 N -20 1200 -40 1200 {lab=pdb}
 C {lab_pin.sym} -40 1200 0 0 {name=l107 sig_type=std_logic lab=pdb}
 N 20 1200 40 1200 {lab=vss}
 C {lab_pin.sym} 40 1200 2 0 {name=l108 sig_type=std_logic lab=vss}
-T {breaks the master current on pd} 60 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1200 0 0 {name=Cvu model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
-N 700 1170 700 1150 {lab=vdd}
-C {lab_pin.sym} 700 1150 3 0 {name=l109 sig_type=std_logic lab=vdd}
-N 700 1230 700 1250 {lab=vc}
-C {lab_pin.sym} 700 1250 1 0 {name=l110 sig_type=std_logic lab=vc}
-T {master output to vdd, matched to Cvd} 760 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=Cvd model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+T {breaks both master branches on pd, stacked with Mmcc2 for leakage} 60 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1200 0 0 {name=Cvu model=cap_cmim w=2.5e-6 l=2.5e-6 m=3 spiceprefix=X}
+N 700 1170 700 1150 {lab=vc}
+C {lab_pin.sym} 700 1150 3 0 {name=l109 sig_type=std_logic lab=vc}
+N 700 1230 700 1250 {lab=vdd}
+C {lab_pin.sym} 700 1250 1 0 {name=l110 sig_type=std_logic lab=vdd}
+T {master output to vdd, three units of Cvd, top plate on the node} 760 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=Cvd model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 N 1400 1170 1400 1150 {lab=vc}
 C {lab_pin.sym} 1400 1150 3 0 {name=l111 sig_type=std_logic lab=vc}
 N 1400 1230 1400 1250 {lab=vss}
 C {lab_pin.sym} 1400 1250 1 0 {name=l112 sig_type=std_logic lab=vss}
-T {master output to vss} 1460 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=Cwv model=cparasitic C=2f spiceprefix=X}
+T {master output to vss, one unit. The 3:1 split lets vc follow a fast step by nearly its DC slope of 0.7, so the threshold takes about half the step at once} 1460 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=Cwv model=cparasitic C=4f spiceprefix=X}
 N 2100 1170 2100 1150 {lab=vc}
 C {lab_pin.sym} 2100 1150 3 0 {name=l113 sig_type=std_logic lab=vc}
 N 2100 1230 2100 1250 {lab=vss}
 C {lab_pin.sym} 2100 1250 1 0 {name=l114 sig_type=std_logic lab=vss}
-T {master output wiring, about 40 um} 2160 1190 0 0 0.2 0.2 {}
+T {master output wiring to vss, 3.8 fF extracted} 2160 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=Msp l=1.4u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2820 1170 2820 1150 {lab=vdd}
 C {lab_pin.sym} 2820 1150 3 0 {name=l115 sig_type=std_logic lab=vdd}
@@ -339,8 +339,8 @@ T {slave, 1 um2 of gate keeps the kick under 0.02} 2860 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1200 0 0 {name=Msn l=7u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3520 1170 3520 1150 {lab=so}
 C {lab_pin.sym} 3520 1150 3 0 {name=l119 sig_type=std_logic lab=so}
-N 3520 1230 3520 1250 {lab=vss}
-C {lab_pin.sym} 3520 1250 1 0 {name=l120 sig_type=std_logic lab=vss}
+N 3520 1230 3520 1250 {lab=scs}
+C {lab_pin.sym} 3520 1250 1 0 {name=l120 sig_type=std_logic lab=scs}
 N 3480 1200 3460 1200 {lab=tap}
 C {lab_pin.sym} 3460 1200 0 0 {name=l121 sig_type=std_logic lab=tap}
 N 3520 1200 3540 1200 {lab=vss}
@@ -369,13 +369,13 @@ T {correction, copy of the master self-bias} 760 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=Mscc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 1370 1420 1350 {lab=scs}
 C {lab_pin.sym} 1420 1350 3 0 {name=l131 sig_type=std_logic lab=scs}
-N 1420 1430 1420 1450 {lab=vss}
-C {lab_pin.sym} 1420 1450 1 0 {name=l132 sig_type=std_logic lab=vss}
+N 1420 1430 1420 1450 {lab=scs2}
+C {lab_pin.sym} 1420 1450 1 0 {name=l132 sig_type=std_logic lab=scs2}
 N 1380 1400 1360 1400 {lab=pdb}
 C {lab_pin.sym} 1360 1400 0 0 {name=l133 sig_type=std_logic lab=pdb}
 N 1420 1400 1440 1400 {lab=vss}
 C {lab_pin.sym} 1440 1400 2 0 {name=l134 sig_type=std_logic lab=vss}
-T {copy of the master break} 1460 1390 0 0 0.2 0.2 {}
+T {copy of the master break, stacked with Mscc2} 1460 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 1400 0 0 {name=Cwt model=cparasitic C=2f spiceprefix=X}
 N 2100 1370 2100 1350 {lab=tap}
 C {lab_pin.sym} 2100 1350 3 0 {name=l135 sig_type=std_logic lab=tap}
@@ -428,6 +428,48 @@ C {lab_pin.sym} 1360 1600 0 0 {name=l153 sig_type=std_logic lab=b1}
 N 1420 1600 1440 1600 {lab=vss}
 C {lab_pin.sym} 1440 1600 2 0 {name=l154 sig_type=std_logic lab=vss}
 T {drives the output load} 1460 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mcut2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1770 20 1750 {lab=cutm}
+C {lab_pin.sym} 20 1750 3 0 {name=l200 sig_type=std_logic lab=cutm}
+N 20 1830 20 1850 {lab=top}
+C {lab_pin.sym} 20 1850 1 0 {name=l201 sig_type=std_logic lab=top}
+N -20 1800 -40 1800 {lab=pd}
+C {lab_pin.sym} -40 1800 0 0 {name=l202 sig_type=std_logic lab=pd}
+N 20 1800 40 1800 {lab=vdd}
+C {lab_pin.sym} 40 1800 2 0 {name=l203 sig_type=std_logic lab=vdd}
+T {second half of the cut stack} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=Mmcc2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 1770 720 1750 {lab=mcs2}
+C {lab_pin.sym} 720 1750 3 0 {name=l204 sig_type=std_logic lab=mcs2}
+N 720 1830 720 1850 {lab=vss}
+C {lab_pin.sym} 720 1850 1 0 {name=l205 sig_type=std_logic lab=vss}
+N 680 1800 660 1800 {lab=pdb}
+C {lab_pin.sym} 660 1800 0 0 {name=l206 sig_type=std_logic lab=pdb}
+N 720 1800 740 1800 {lab=vss}
+C {lab_pin.sym} 740 1800 2 0 {name=l207 sig_type=std_logic lab=vss}
+T {second half of the master break} 760 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=Mscc2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 1770 1420 1750 {lab=scs2}
+C {lab_pin.sym} 1420 1750 3 0 {name=l208 sig_type=std_logic lab=scs2}
+N 1420 1830 1420 1850 {lab=vss}
+C {lab_pin.sym} 1420 1850 1 0 {name=l209 sig_type=std_logic lab=vss}
+N 1380 1800 1360 1800 {lab=pdb}
+C {lab_pin.sym} 1360 1800 0 0 {name=l210 sig_type=std_logic lab=pdb}
+N 1420 1800 1440 1800 {lab=vss}
+C {lab_pin.sym} 1440 1800 2 0 {name=l211 sig_type=std_logic lab=vss}
+T {second half of the slave break} 1460 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1800 0 0 {name=Cwmu model=cparasitic C=3f spiceprefix=X}
+N 2100 1770 2100 1750 {lab=mid}
+C {lab_pin.sym} 2100 1750 3 0 {name=l220 sig_type=std_logic lab=mid}
+N 2100 1830 2100 1850 {lab=vdd}
+C {lab_pin.sym} 2100 1850 1 0 {name=l221 sig_type=std_logic lab=vdd}
+T {VDD/2 node wiring to vdd, 2.9 fF extracted} 2160 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=Cwvu model=cparasitic C=3f spiceprefix=X}
+N 2800 1770 2800 1750 {lab=vc}
+C {lab_pin.sym} 2800 1750 3 0 {name=l222 sig_type=std_logic lab=vc}
+N 2800 1830 2800 1850 {lab=vdd}
+C {lab_pin.sym} 2800 1850 1 0 {name=l223 sig_type=std_logic lab=vdd}
+T {master output wiring to vdd, 3.1 fF extracted} 2860 1790 0 0 0.2 0.2 {}
 T {The upper half of the string sits in an n-well on vdd, so its substrate capacitance mirrors the lower half's and the VDD/2 node takes half of a fast step.} -400 -900 0 0 0.3 0.3 {}
 T {Switch widths scale inversely with their segments, so every on-resistance is the same share of its segment and the 16 steps stay equal.} -400 -860 0 0 0.3 0.3 {}
 T {Raising the code shorts upper segments and opens their lower twins, so the string total stays constant and the step is VDD times a resistance ratio.} -400 -820 0 0 0.3 0.3 {}

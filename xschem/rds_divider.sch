@@ -137,7 +137,7 @@ C {lab_pin.sym} 200 510 1 0 {name=l13 sig_type=std_logic lab=vss}
 N 200 450 360 450 {lab=tap10}
 C {sg13g2_pr/cap_cpara.sym} 360 480 0 0 {name=CW10
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 510 1 0 {name=l14 sig_type=std_logic lab=vss}
 N 360 450 460 450 {lab=tap10}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 200 610 1 0 {name=l16 sig_type=std_logic lab=vss}
 N 200 550 360 550 {lab=tap9}
 C {sg13g2_pr/cap_cpara.sym} 360 580 0 0 {name=CW9
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 610 1 0 {name=l17 sig_type=std_logic lab=vss}
 N 360 550 460 550 {lab=tap9}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 200 710 1 0 {name=l19 sig_type=std_logic lab=vss}
 N 200 650 360 650 {lab=tap8}
 C {sg13g2_pr/cap_cpara.sym} 360 680 0 0 {name=CW8
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 710 1 0 {name=l20 sig_type=std_logic lab=vss}
 N 360 650 460 650 {lab=tap8}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 200 810 1 0 {name=l22 sig_type=std_logic lab=vss}
 N 200 750 360 750 {lab=tap7}
 C {sg13g2_pr/cap_cpara.sym} 360 780 0 0 {name=CW7
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 810 1 0 {name=l23 sig_type=std_logic lab=vss}
 N 360 750 460 750 {lab=tap7}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 200 910 1 0 {name=l25 sig_type=std_logic lab=vss}
 N 200 850 360 850 {lab=tap6}
 C {sg13g2_pr/cap_cpara.sym} 360 880 0 0 {name=CW6
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 910 1 0 {name=l26 sig_type=std_logic lab=vss}
 N 360 850 460 850 {lab=tap6}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 200 1010 1 0 {name=l28 sig_type=std_logic lab=vss}
 N 200 950 360 950 {lab=tap5}
 C {sg13g2_pr/cap_cpara.sym} 360 980 0 0 {name=CW5
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 1010 1 0 {name=l29 sig_type=std_logic lab=vss}
 N 360 950 460 950 {lab=tap5}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 200 1110 1 0 {name=l31 sig_type=std_logic lab=vss}
 N 200 1050 360 1050 {lab=tap4}
 C {sg13g2_pr/cap_cpara.sym} 360 1080 0 0 {name=CW4
 model=cparasitic
-C=10f
+C=50f
 spiceprefix=X}
 C {lab_pin.sym} 360 1110 1 0 {name=l32 sig_type=std_logic lab=vss}
 N 360 1050 460 1050 {lab=tap4}

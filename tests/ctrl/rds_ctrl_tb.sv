@@ -1,37 +1,180 @@
-// Directed bench of rds_ctrl with a behavioural sensor
+// Directed bench of the macro's logic: rds_ctrl, rds_keep on the kit's cell models and rds_encoder,
+// with a behavioural core and a model of the switched supply
 `timescale 1ns / 1ps
 
 module rds_ctrl_tb;
 
   localparam real PERIOD = 20.0;        // 50 MHz pin clock
   localparam int  WAKE_CLOCKS = 162;    // two release flops, then 160 counted clocks
-  localparam int  DWELL = 32;
+  localparam int  DWELL = 16;
+  localparam int  CALIBRATION_LIMIT = 2 * 16 * DWELL + 3 * DWELL + 20;
 
+  localparam logic [3:0] WAKE    = 4'b0000;
+  localparam logic [3:0] SWEEP   = 4'b0001;
+  localparam logic [3:0] RESWEEP = 4'b0011;
+  localparam logic [3:0] CHECK   = 4'b0010;
+  localparam logic [3:0] FAIL    = 4'b0100;
+  localparam logic [3:0] IDLE    = 4'b1000;
+  localparam logic [3:0] LOAD    = 4'b1100;
+  localparam logic [3:0] SELECT  = 4'b1110;
+  localparam logic [3:0] FINISH  = 4'b1010;
+
+  // Pins
   logic       clk_pin = 1'b0;
   logic       rst_n = 1'bx;
   logic       pd = 1'bx;
   logic       cal_start = 1'bx;
-  logic [3:0] trim;
+  logic [6:0] therm;
+  logic [2:0] code;
+  logic       droop;
+  logic       over;
   logic       ready;
   logic       cal_ok;
+  logic [3:0] trim;
 
-  // Macro clock NAND and the pd path, with delays that the race cases move
-  real  nand_delay = 0.0;
-  real  pd_delay = 0.0;
+  always #(PERIOD / 2) clk_pin = ~clk_pin;
+
+  // rds_top around the logic. The clock NAND2 and the path from pd to rds_keep get delays that the
+  // race cases move, and the buffer that carries awake to rds_ctrl sits on vdd_sw.
+  real  nand_delay = 0.1;
+  real  keep_pd_delay = 0.0;
+  real  reset_delay = 0.3;
+  real  power_on_delay = 5.0;
+  real  power_off_delay = 30.0;
   logic clk_int;
-  logic pd_ctrl;
+  logic pdb_keep;
+  logic powered = 1'b0;
+  logic awake;
+  logic awake_buffered;
+  logic ctrl_rst_n;
 
   always @(clk_pin or pd)
     clk_int <= #(nand_delay) ~(clk_pin & ~pd);
 
   always @(pd)
-    pd_ctrl <= #(pd_delay) pd;
+    pdb_keep <= #(keep_pd_delay) ~pd;
 
-  always #(PERIOD / 2) clk_pin = ~clk_pin;
+  // vdd_sw comes up within a clock of the pd fall and collapses some time after pd rises
+  always @(negedge pd) begin
+    #(power_on_delay);
+    if (pd === 1'b0)
+      powered = 1'b1;
+  end
 
-  // Sensor: the valid window runs from low_edge to high_edge, shift moves both edges up (a droop
-  // lowers every threshold, so the same reading needs a higher code), and the taps follow the
-  // trim 100 ns late.
+  always @(posedge pd) begin
+    #(power_off_delay);
+    if (pd === 1'b1)
+      powered = 1'b0;
+  end
+
+  always @(awake)
+    awake_buffered <= #(reset_delay) awake;
+
+  // The buffer's output falls with vdd_sw, so rds_ctrl sees no reset edge when the domain powers up
+  assign ctrl_rst_n = powered ? awake_buffered : 1'b0;
+
+  // Switched outputs, and the same nets as rds_keep sees them: unknown while vdd_sw is down
+  logic [3:0] core_trim_n;
+  logic       ready_n;
+  logic       bank0_load;
+  logic       bank1_load;
+  logic [3:0] bank_data_n;
+  logic       select_load;
+  logic       select_data_n;
+  logic       cal_ok_set;
+  logic       cal_ok_clear;
+  logic [2:0] code_n;
+  logic       droop_n;
+  logic       over_n;
+  logic [3:0] core_trim_n_seen;
+  logic       ready_n_seen;
+  logic       bank0_load_seen;
+  logic       bank1_load_seen;
+  logic [3:0] bank_data_n_seen;
+  logic       select_load_seen;
+  logic       select_data_n_seen;
+  logic       cal_ok_set_seen;
+  logic       cal_ok_clear_seen;
+  logic [2:0] code_n_seen;
+  logic       droop_n_seen;
+  logic       over_n_seen;
+
+  assign core_trim_n_seen   = powered ? core_trim_n : 'x;
+  assign ready_n_seen       = powered ? ready_n : 'x;
+  assign bank0_load_seen    = powered ? bank0_load : 'x;
+  assign bank1_load_seen    = powered ? bank1_load : 'x;
+  assign bank_data_n_seen   = powered ? bank_data_n : 'x;
+  assign select_load_seen   = powered ? select_load : 'x;
+  assign select_data_n_seen = powered ? select_data_n : 'x;
+  assign cal_ok_set_seen    = powered ? cal_ok_set : 'x;
+  assign cal_ok_clear_seen  = powered ? cal_ok_clear : 'x;
+  assign code_n_seen        = powered ? code_n : 'x;
+  assign droop_n_seen       = powered ? droop_n : 'x;
+  assign over_n_seen        = powered ? over_n : 'x;
+
+  logic [6:0] qb;
+  logic [3:0] core_trim;
+  logic       select;
+
+  rds_ctrl ctrl (
+    .clk           (clk_int),
+    .rst_n         (ctrl_rst_n),
+    .cal_start     (cal_start),
+    .qb3           (qb[3]),
+    .qb4           (qb[4]),
+    .trim          (trim),
+    .select        (select),
+    .core_trim_n   (core_trim_n),
+    .ready_n       (ready_n),
+    .bank0_load    (bank0_load),
+    .bank1_load    (bank1_load),
+    .bank_data_n   (bank_data_n),
+    .select_load   (select_load),
+    .select_data_n (select_data_n),
+    .cal_ok_set    (cal_ok_set),
+    .cal_ok_clear  (cal_ok_clear)
+  );
+
+  rds_encoder encoder (
+    .qb      (qb),
+    .ready   (ready),
+    .code_n  (code_n),
+    .droop_n (droop_n),
+    .over_n  (over_n)
+  );
+
+  rds_keep keep (
+    .clk           (clk_int),
+    .rst_n         (rst_n),
+    .pdb           (pdb_keep),
+    .qb            (qb),
+    .bank0_load    (bank0_load_seen),
+    .bank1_load    (bank1_load_seen),
+    .bank_data_n   (bank_data_n_seen),
+    .select_load   (select_load_seen),
+    .select_data_n (select_data_n_seen),
+    .cal_ok_set    (cal_ok_set_seen),
+    .cal_ok_clear  (cal_ok_clear_seen),
+    .core_trim_n   (core_trim_n_seen),
+    .ready_n       (ready_n_seen),
+    .code_n        (code_n_seen),
+    .droop_n       (droop_n_seen),
+    .over_n        (over_n_seen),
+    .awake         (awake),
+    .select        (select),
+    .trim          (trim),
+    .core_trim     (core_trim),
+    .therm         (therm),
+    .code          (code),
+    .droop         (droop),
+    .over          (over),
+    .ready         (ready),
+    .cal_ok        (cal_ok)
+  );
+
+  // Core: the valid window runs from low_edge to high_edge, shift moves both edges up (a droop
+  // lowers every threshold, so the same reading needs a higher code), and the taps follow the trim
+  // 100 ns late. Taps 4 to 6 read low and taps 9 and 10 high, and pd parks every tap low.
   int   low_edge = 5;
   int   high_edge = 11;
   int   shift = 0;
@@ -39,22 +182,12 @@ module rds_ctrl_tb;
   logic tap7_high = 1'b0;
   logic tap8_high = 1'b0;
 
-  always @(trim or low_edge or high_edge or shift or hole) begin
-    tap7_high <= #100 int'(trim) < low_edge + shift || int'(trim) == hole;
-    tap8_high <= #100 int'(trim) <= high_edge + shift;
+  always @(core_trim or low_edge or high_edge or shift or hole) begin
+    tap7_high <= #100 int'(core_trim) < low_edge + shift || int'(core_trim) == hole;
+    tap8_high <= #100 int'(core_trim) <= high_edge + shift;
   end
 
-  rds_ctrl dut (
-    .clk       (clk_int),
-    .rst_n     (rst_n),
-    .pd        (pd_ctrl),
-    .cal_start (cal_start),
-    .tap7_high (tap7_high),
-    .tap8_high (tap8_high),
-    .trim      (trim),
-    .ready     (ready),
-    .cal_ok    (cal_ok)
-  );
+  assign qb = (pd !== 1'b0) ? 7'h7f : {2'b00, ~tap8_high, ~tap7_high, 3'b111};
 
   int checks = 0;
   int failures = 0;
@@ -63,10 +196,75 @@ module rds_ctrl_tb;
     checks++;
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0.1f ns: %s (trim %0d ready %b cal_ok %b)", $realtime, what, trim, ready,
-               cal_ok);
+      $display("FAIL at %0.1f ns: %s (trim %0d ready %b cal_ok %b state %b)", $realtime, what, trim,
+               ready, cal_ok, ctrl.state);
     end
   endtask
+
+  // The kept latches' data may not change while their strobe is high, nor in the time step in which
+  // the strobe rises or falls
+  realtime bank_edge = -1.0;
+  realtime select_edge = -1.0;
+  bit      monitor_live;
+
+  assign monitor_live = powered && ctrl_rst_n === 1'b1;
+
+  always @(bank0_load or bank1_load)
+    bank_edge = $realtime;
+
+  always @(select_load)
+    select_edge = $realtime;
+
+  always @(bank_data_n)
+    if (monitor_live)
+      check(!(bank0_load || bank1_load) && $realtime != bank_edge,
+            "bank data stable while a bank strobe is high");
+
+  always @(select_data_n)
+    if (monitor_live)
+      check(!select_load && $realtime != select_edge, "select data stable while its strobe is high");
+
+  // Switched domain at power loss and power-up
+  // Every register and latch of rds_ctrl is listed, and the count is compared with the synthesised
+  // netlist's flops and latches by make logic-test.
+  int deposited = 0;
+  bit scramble_enable = 1'b1;
+
+`define DEPOSIT(target, unknown) \
+  begin \
+    target = (unknown) ? 'x : $urandom; \
+    deposited += $bits(target); \
+  end
+
+  task automatic scramble(input bit unknown);
+    deposited = 0;
+    `DEPOSIT(ctrl.gate_latched, unknown)
+    `DEPOSIT(ctrl.start_sync, unknown)
+    `DEPOSIT(ctrl.request, unknown)
+    `DEPOSIT(ctrl.cal_ok_clear, unknown)
+    `DEPOSIT(ctrl.tap7_sync, unknown)
+    `DEPOSIT(ctrl.tap8_sync, unknown)
+    `DEPOSIT(ctrl.valid, unknown)
+    `DEPOSIT(ctrl.state, unknown)
+    `DEPOSIT(ctrl.count, unknown)
+    `DEPOSIT(ctrl.code, unknown)
+    `DEPOSIT(ctrl.low, unknown)
+    `DEPOSIT(ctrl.high, unknown)
+    `DEPOSIT(ctrl.ready, unknown)
+    `DEPOSIT(ctrl.bank0_load, unknown)
+    `DEPOSIT(ctrl.bank1_load, unknown)
+    `DEPOSIT(ctrl.select_load, unknown)
+    `DEPOSIT(ctrl.select_data_n, unknown)
+    `DEPOSIT(ctrl.cal_ok_set, unknown)
+  endtask
+
+  always @(negedge powered)
+    if (scramble_enable)
+      scramble(1'b1);
+
+  always @(posedge powered)
+    if (scramble_enable)
+      scramble(1'b0);
 
   task automatic clocks(input int count);
     repeat (count) @(posedge clk_int);
@@ -107,10 +305,10 @@ module rds_ctrl_tb;
   // Runs a calibration and returns the clocks until ready, or the limit
   task automatic calibrate(output int taken);
     start_calibration();
-    wait_ready(2 * 16 * DWELL + 3 * DWELL + 20, taken);
+    wait_ready(CALIBRATION_LIMIT, taken);
   endtask
 
-  // Waits until the sweep shows code on trim in the given sweep (1 or 2)
+  // Waits until the sweep shows code on the core's trim in the given sweep (1 or 2)
   task automatic wait_sweep_code(input int sweep, input int code);
     int seen = 0;
     int last = -1;
@@ -119,14 +317,24 @@ module rds_ctrl_tb;
       @(posedge clk_int);
       #1;
       guard++;
-      if (int'(trim) == code && last != code && dut.sweeping) begin
+      if (int'(core_trim) == code && last != code && ctrl.sweeping) begin
         seen++;
         if (seen == sweep)
           return;
       end
-      last = int'(trim);
+      last = int'(core_trim);
     end
     check(1'b0, $sformatf("sweep %0d never showed code %0d", sweep, code));
+  endtask
+
+  task automatic wait_state(input logic [3:0] state, input int limit);
+    int guard = 0;
+    while (ctrl.state !== state && guard < limit) begin
+      @(posedge clk_int);
+      #0.5;
+      guard++;
+    end
+    check(ctrl.state === state, $sformatf("state %b reached", state));
   endtask
 
   task automatic expect_failed_calibration(input logic [3:0] kept, input string what);
@@ -137,16 +345,34 @@ module rds_ctrl_tb;
     check(trim === kept, {what, ": trim in use kept"});
   endtask
 
+  // Pins while pd is high: all low but the kept trim and cal_ok. Every clamp inside rds_keep
+  // holds its asleep value too, the strobes high (hold) and the data and the core's trim low.
+  task automatic check_pd_pins(input logic [3:0] kept, input logic kept_ok, input string what);
+    check(therm === 7'd0 && code === 3'd0 && droop === 1'b0 && over === 1'b0 && ready === 1'b0,
+          {what, ": therm, code, droop, over and ready low in power-down"});
+    check(trim === kept && cal_ok === kept_ok, {what, ": trim and cal_ok kept in power-down"});
+    check(keep.bank0_gate_n === 1'b1 && keep.bank1_gate_n === 1'b1 && keep.select_gate_n === 1'b1 &&
+          keep.cal_ok_gate_n === 1'b1 && keep.cal_ok_reset_n === rst_n,
+          {what, ": strobe clamps hold in power-down"});
+    check(keep.bank_data === 4'd0 && keep.select_data === 1'b0 && core_trim === 4'd0,
+          {what, ": data and core trim clamps low in power-down"});
+  endtask
+
+  // Everything that rds_keep holds
+  function automatic logic [9:0] kept_state();
+    return {keep.bank0, keep.bank1, keep.select, cal_ok};
+  endfunction
+
   task automatic fresh_start();
+    int taken;
     reset_chip();
-    begin
-      int taken;
-      wait_ready(WAKE_CLOCKS + 10, taken);
-    end
+    wait_ready(WAKE_CLOCKS + 10, taken);
     low_edge = 5;
     high_edge = 11;
     shift = 0;
     hole = -1;
+    nand_delay = 0.1;
+    keep_pd_delay = 0.0;
   endtask
 
   // Case: reset from an unknown state, with the clock stopped and with it running
@@ -159,6 +385,7 @@ module rds_ctrl_tb;
     check(trim === 4'd8, "reset without clock sets trim to 8");
     check(ready === 1'b0, "reset without clock clears ready");
     check(cal_ok === 1'b0, "reset without clock clears cal_ok");
+    check_pd_pins(4'd8, 1'b0, "reset");
     pd = 1'b0;
     clocks(5);
     check(trim === 4'd8 && ready === 1'b0 && cal_ok === 1'b0, "outputs held during reset");
@@ -168,6 +395,8 @@ module rds_ctrl_tb;
       wait_ready(WAKE_CLOCKS + 10, taken);
       check(taken == WAKE_CLOCKS, $sformatf("ready %0d clocks after reset, expected %0d", taken,
                                             WAKE_CLOCKS));
+      check(code === 3'd3 && droop === 1'b0 && over === 1'b0 && therm === 7'b1110000,
+            "rest code 3 and no flag at ready");
     end
   endtask
 
@@ -176,9 +405,17 @@ module rds_ctrl_tb;
     int taken;
     int gated_edges;
     fresh_start();
-    power_down(10);
+    @(posedge clk_pin);
+    #2 pd = 1'b1;
+    repeat (10) @(posedge clk_pin);
+    #3 pd = 1'b0;
     check(ready === 1'b0, "ready low right after pd");
+    @(posedge clk_int);
+    #1;
+    check(keep.sync === 2'b01 && therm === 7'd0 && code === 3'd0 && ready === 1'b0,
+          "pins low between the two clocks of the release");
     wait_ready(400, taken);
+    taken++;
     check(taken == WAKE_CLOCKS, $sformatf("ready %0d clocks after pd falls, expected %0d", taken,
                                           WAKE_CLOCKS));
     gated_edges = 0;
@@ -187,7 +424,7 @@ module rds_ctrl_tb;
         clocks(100);
       end
       begin
-        forever @(posedge dut.gclk) gated_edges++;
+        forever @(posedge ctrl.gclk) gated_edges++;
       end
     join_any
     disable fork;
@@ -214,7 +451,7 @@ module rds_ctrl_tb;
     clocks(3);
     check(cal_ok === 1'b0, "cal_ok low after cal_start");
     check(ready === 1'b0, "ready low during calibration");
-    // Both sweeps show every code in order
+    // Both sweeps show every code in order on the core's trim, while the pins keep the old trim
     codes_seen = 0;
     last_code = -1;
     taken = 0;
@@ -222,20 +459,23 @@ module rds_ctrl_tb;
       @(posedge clk_int);
       #1;
       taken++;
-      if (dut.sweeping && int'(trim) != last_code) begin
+      if (ctrl.sweeping && int'(core_trim) != last_code) begin
         if (codes_seen < 32)
-          check(int'(trim) == codes_seen % 16, $sformatf("sweep step %0d shows code %0d",
-                                                         codes_seen, trim));
+          check(int'(core_trim) == codes_seen % 16, $sformatf("sweep step %0d shows code %0d",
+                                                              codes_seen, core_trim));
         codes_seen++;
-        last_code = int'(trim);
+        last_code = int'(core_trim);
       end
-      if (!dut.sweeping)
+      if (!ctrl.sweeping)
         last_code = -1;
-      if (ready !== 1'b1)
-        check(cal_ok === 1'b0, "cal_ok low until ready");
+      if (ready !== 1'b1 && ctrl.state !== FINISH) begin
+        check(cal_ok === 1'b0, "cal_ok low until the last clock before ready");
+        check(trim === 4'd8 || ctrl.state === FINISH, "pins keep the old trim until the switch");
+      end
     end
     check(codes_seen == 33, $sformatf("two sweeps and a check, %0d codes shown", codes_seen));
     check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd8, "window 5..11 gives trim 8");
+    check(core_trim === trim, "core trim is the kept trim after the calibration");
     // Window 3..10, midpoint rounded down
     low_edge = 3;
     high_edge = 10;
@@ -246,20 +486,27 @@ module rds_ctrl_tb;
     high_edge = 9;
     calibrate(taken);
     check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd9, "window 9..9 gives trim 9");
-    // Select moves one clock before cal_ok rises
+    // The idle bank takes the code, the select moves one clock later, cal_ok one clock after that
+    // and ready one more clock later
     low_edge = 4;
     high_edge = 12;
     start_calibration();
-    wait (dut.state == 4'b0010);
-    taken = 0;
-    while (trim !== 4'd8 || dut.sweeping) begin
-      @(posedge clk_int);
-      #1;
-    end
-    check(cal_ok === 1'b0, "cal_ok still low when the trim switches");
+    wait_state(LOAD, CALIBRATION_LIMIT);
+    #1;
+    check(trim === 4'd9 && cal_ok === 1'b0, "pins keep the old trim while the idle bank loads");
+    check((keep.select ? keep.bank0 : keep.bank1) === 4'd0,
+          "idle bank holds code 8 (stored 0000) while loading");
     @(posedge clk_int);
     #1;
-    check(cal_ok === 1'b1 && ready === 1'b1, "cal_ok and ready one clock after the switch");
+    check(trim === 4'd8 && cal_ok === 1'b0, "trim switches one clock after the load, cal_ok low");
+    @(posedge clk_int);
+    #1;
+    check(cal_ok === 1'b1 && ready === 1'b0, "cal_ok one clock after the switch");
+    @(posedge clk_int);
+    #1;
+    check(ready === 1'b1, "ready one clock after cal_ok");
+    check(bank0_load === 1'b0 && bank1_load === 1'b0 && select_load === 1'b0 &&
+          cal_ok_set === 1'b0, "strobes low when ready");
   endtask
 
   // Case: a droop or an overshoot at each window edge during either sweep (R5)
@@ -293,7 +540,7 @@ module rds_ctrl_tb;
           begin
             wait_sweep_code(sweep, edges[i]);
             shift = shifts[i];
-            while (int'(trim) == edges[i]) @(posedge clk_int);
+            while (int'(core_trim) == edges[i]) @(posedge clk_int);
             shift = 0;
           end
         join
@@ -310,7 +557,7 @@ module rds_ctrl_tb;
         begin
           wait_sweep_code(1, 12);
           shift = 2;
-          while (int'(trim) != 14) @(posedge clk_int);
+          while (int'(core_trim) != 14) @(posedge clk_int);
           shift = 0;
         end
       join
@@ -322,9 +569,9 @@ module rds_ctrl_tb;
       fork
         calibrate(taken);
         begin
-          wait (dut.state == 4'b0010);
+          wait (ctrl.state == CHECK);
           shift = 4;
-          wait (dut.state != 4'b0010);
+          wait (ctrl.state != CHECK);
           shift = 0;
         end
       join
@@ -332,7 +579,7 @@ module rds_ctrl_tb;
     end
   endtask
 
-  // Case: pd during calibration, cal_start in power-down and during the wake count (R6)
+  // Case: pd during calibration, cal_start in power-down and during the wake count (R6, P3)
   task automatic case_power_down();
     int taken;
     fresh_start();
@@ -346,7 +593,11 @@ module rds_ctrl_tb;
       start_calibration();
       begin
         wait_sweep_code(1, 6);
-        power_down(20);
+        @(posedge clk_pin);
+        #2 pd = 1'b1;
+        repeat (20) @(posedge clk_pin);
+        check_pd_pins(4'd6, 1'b0, "pd during calibration");
+        #3 pd = 1'b0;
       end
     join
     check(trim === 4'd6, "trim in use kept through pd during calibration");
@@ -355,7 +606,7 @@ module rds_ctrl_tb;
     check(cal_ok === 1'b0 && trim === 4'd6, "interrupted calibration leaves cal_ok low, trim kept");
     clocks(2 * 16 * DWELL);
     check(trim === 4'd6 && ready === 1'b1, "interrupted calibration does not resume");
-    // A completed calibration, then cal_start pulses and stays high in power-down
+    // A completed calibration, then a cal_start pulse that lies wholly in power-down
     calibrate(taken);
     check(trim === 4'd10 && cal_ok === 1'b1, "window 8..12 gives trim 10");
     low_edge = 2;
@@ -367,15 +618,29 @@ module rds_ctrl_tb;
     repeat (5) @(posedge clk_pin);
     cal_start = 1'b0;
     repeat (5) @(posedge clk_pin);
-    cal_start = 1'b1;
-    repeat (5) @(posedge clk_pin);
     #3 pd = 1'b0;
     wait_ready(WAKE_CLOCKS + 10, taken);
-    check(taken == WAKE_CLOCKS, "ready after the wake count with cal_start held in pd");
+    check(taken == WAKE_CLOCKS, "ready after the wake count after a cal_start pulse in pd");
     clocks(2 * 16 * DWELL);
-    check(trim === 4'd10 && cal_ok === 1'b1 && ready === 1'b1, "cal_start in power-down ignored");
+    check(trim === 4'd10 && cal_ok === 1'b1 && ready === 1'b1,
+          "a cal_start pulse that ends in power-down is not seen");
+    // cal_start raised in power-down and held is served after the wake count
+    @(posedge clk_pin);
+    #2 pd = 1'b1;
+    repeat (5) @(posedge clk_pin);
+    cal_start = 1'b1;
+    repeat (10) @(posedge clk_pin);
+    check_pd_pins(4'd10, 1'b1, "cal_start raised in pd");
+    #3 pd = 1'b0;
+    wait_ready(WAKE_CLOCKS, taken);
+    check(ready === 1'b0, "ready stays low at the end of the wake count with cal_start raised in pd");
+    check(cal_ok === 1'b0, "cal_start raised in pd clears cal_ok");
+    wait_ready(CALIBRATION_LIMIT, taken);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd4, "cal_start raised in pd served");
     cal_start = 1'b0;
     // cal_start during the wake count is served when the count ends
+    low_edge = 3;
+    high_edge = 11;
     power_down(5);
     clocks(50);
     start_calibration();
@@ -383,8 +648,103 @@ module rds_ctrl_tb;
     check(cal_ok === 1'b0, "cal_ok low after cal_start in the wake count");
     wait_ready(WAKE_CLOCKS + 10, taken);
     check(ready === 1'b0, "ready stays low when the wake count ends with a request");
-    wait_ready(2 * 16 * DWELL + 3 * DWELL + 20, taken);
-    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd4, "request from the wake count served");
+    wait_ready(CALIBRATION_LIMIT, taken);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, "request from the wake count served");
+  endtask
+
+  // Case: cal_start raised in power-down, around the pd fall, or just after the release while cal_ok
+  // is set (P3). Each is held high and served after the wake count.
+  task automatic case_start_across_pd();
+    real offsets[5];
+    offsets[0] = -40.0;
+    offsets[1] = -1.0;
+    offsets[2] = 1.0;
+    offsets[3] = 30.0;
+    offsets[4] = 100.0;
+    for (int i = 0; i < 5; i++) begin
+      int taken;
+      string what;
+      what = $sformatf("cal_start %0.0f ns from the pd fall", offsets[i]);
+      fresh_start();
+      low_edge = 3;
+      high_edge = 9;
+      calibrate(taken);
+      check(trim === 4'd6 && cal_ok === 1'b1, "window 3..9 gives trim 6");
+      low_edge = 6;
+      high_edge = 12;
+      @(posedge clk_pin);
+      #2 pd = 1'b1;
+      repeat (10) @(posedge clk_pin);
+      #3;
+      fork
+        begin
+          #(offsets[i] + 100.0) cal_start = 1'b1;
+        end
+        begin
+          #100 pd = 1'b0;
+        end
+      join_any
+      wait (pd === 1'b0);
+      wait_ready(WAKE_CLOCKS, taken);
+      check(ready === 1'b0, {what, ": ready low at the end of the wake count"});
+      check(cal_ok === 1'b0, {what, ": cal_ok cleared"});
+      wait_ready(CALIBRATION_LIMIT, taken);
+      check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd9, {what, ": served"});
+      cal_start = 1'b0;
+    end
+  endtask
+
+  // Case: unknown and random values in every register of the switched domain while pd is high (P2),
+  // with either bank in use and with cal_ok high and low. Both banks, the select and cal_ok must
+  // come through every wake-up unchanged.
+  task automatic case_scramble();
+    int taken;
+    fresh_start();
+    for (int run = 0; run < 24; run++) begin
+      logic [9:0] kept;
+      logic [3:0] kept_trim;
+      if (run == 0) begin
+        low_edge = 2;
+        high_edge = 9;
+        calibrate(taken);
+        check(trim === 4'd5 && cal_ok === 1'b1 && select === 1'b1, "window 2..9 gives trim 5 in bank 1");
+      end
+      if (run == 8) begin
+        low_edge = 6;
+        high_edge = 13;
+        calibrate(taken);
+        check(trim === 4'd9 && cal_ok === 1'b1 && select === 1'b0, "window 6..13 gives trim 9 in bank 0");
+      end
+      if (run == 16) begin
+        low_edge = 0;
+        high_edge = 6;
+        expect_failed_calibration(4'd9, "failed calibration before deposits");
+        low_edge = 6;
+        high_edge = 13;
+      end
+      kept = kept_state();
+      kept_trim = trim;
+      @(posedge clk_pin);
+      #2 pd = 1'b1;
+      repeat (5) @(posedge clk_pin);
+      scramble(run % 8 == 0);
+      repeat (5) @(posedge clk_pin);
+      check_pd_pins(kept_trim, kept[0], $sformatf("deposit %0d", run));
+      #3 pd = 1'b0;
+      // The domain powers up with random registers before its reset reaches them
+      #(power_on_delay + 0.5);
+      scramble(run % 8 == 1);
+      wait_ready(WAKE_CLOCKS + 10, taken);
+      check(taken == WAKE_CLOCKS, $sformatf("deposit %0d: ready after %0d clocks", run, taken));
+      check(kept_state() === kept, $sformatf("deposit %0d: banks, select and cal_ok kept", run));
+      check(code === 3'd3 && droop === 1'b0 && over === 1'b0, $sformatf("deposit %0d: rest code", run));
+      clocks(2 * DWELL);
+      check(ready === 1'b1 && kept_state() === kept, $sformatf("deposit %0d: stays idle", run));
+    end
+    low_edge = 3;
+    high_edge = 12;
+    calibrate(taken);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, "calibration after the deposits");
   endtask
 
   // Case: truncated, absent and broken windows (R8)
@@ -421,20 +781,20 @@ module rds_ctrl_tb;
     check(trim === 4'd7 && cal_ok === 1'b1, "widest window 1..14 gives trim 7");
   endtask
 
-  // Case: failed calibration restores the old trim and keeps ready low for one dwell (review case 14)
+  // Case: failed calibration restores the old trim and keeps ready low for one dwell
   task automatic case_fail_dwell();
     int low_clocks;
     fresh_start();
     low_edge = 0;
     high_edge = 6;
     start_calibration();
-    wait (dut.state == 4'b0100);
+    wait (ctrl.state == FAIL);
     @(posedge clk_int);
     #1;
-    check(trim === 4'd8, "old trim back on the cells after a failure");
+    check(core_trim === 4'd8 && trim === 4'd8, "old trim back on the cells after a failure");
     low_clocks = 1;
     while (ready !== 1'b1 && low_clocks < 100) begin
-      check(trim === 4'd8, "old trim held while ready is low");
+      check(core_trim === 4'd8, "old trim held while ready is low");
       @(posedge clk_int);
       #1;
       low_clocks++;
@@ -443,57 +803,149 @@ module rds_ctrl_tb;
                                          low_clocks, DWELL));
   endtask
 
-  // Case: pd rises while the pin clock is high around the commit (review case 13). The NAND gives the
-  // controller an extra edge while pd clears its state.
+  // Case: pd rises in the loading cycles, with the pin clock high (the NAND2 gives rds_ctrl an
+  // extra edge) and low, and with the clock or the synchroniser's reset first
   task automatic case_race();
-    logic [3:0] state_at;
-    logic [3:0] states[4];
-    states[0] = 4'b0010;
-    states[1] = 4'b1100;
-    states[2] = 4'b1010;
-    states[3] = 4'b0011;
-    for (int s = 0; s < 4; s++) begin
-      for (int d = 0; d < 3; d++) begin
-        int taken;
-        logic [3:0] old_trim;
-        logic [3:0] new_trim;
-        fresh_start();
-        // simultaneous, clock first, reset first
-        nand_delay = 0.0;
-        pd_delay = 0.0;
-        if (d == 1)
-          pd_delay = 0.05;
-        if (d == 2)
-          nand_delay = 0.05;
-        low_edge = 1;
-        high_edge = 4;
-        old_trim = 4'd8;
-        new_trim = 4'd2;
-        start_calibration();
-        // the last clock of the check dwell, or the commit states
-        if (states[s] == 4'b0010)
-          wait (dut.state == 4'b0010 && dut.count == 5'd31);
-        else
-          wait (dut.state == states[s]);
+    logic [3:0] states[5];
+    states[0] = CHECK;
+    states[1] = LOAD;
+    states[2] = SELECT;
+    states[3] = FINISH;
+    states[4] = RESWEEP;
+    for (int s = 0; s < 5; s++) begin
+      for (int phase = 0; phase < 2; phase++) begin
+        for (int d = 0; d < 3; d++) begin
+          int taken;
+          logic [3:0] old_trim;
+          logic [3:0] new_trim;
+          logic [3:0] target;
+          string what;
+          fresh_start();
+          // synchroniser first, clock first, together
+          if (d == 1) begin
+            nand_delay = 0.0;
+            keep_pd_delay = 0.1;
+          end
+          if (d == 2) begin
+            nand_delay = 0.0;
+            keep_pd_delay = 0.0;
+          end
+          what = $sformatf("race at state %b, clock %s, delays %0.2f/%0.2f", states[s],
+                           phase ? "high" : "low", nand_delay, keep_pd_delay);
+          low_edge = 1;
+          high_edge = 4;
+          old_trim = 4'd8;
+          new_trim = 4'd2;
+          start_calibration();
+          // the last clock of the check dwell, or the loading states
+          target = states[s];
+          if (target == CHECK)
+            wait (ctrl.state == CHECK && ctrl.count == 4'd15);
+          else
+            wait (ctrl.state == target);
+          if (phase)
+            @(posedge clk_pin);
+          #2 pd = 1'b1;
+          #1;
+          check(trim === old_trim || trim === new_trim, {what, ": trim is old or new"});
+          if (cal_ok === 1'b1)
+            check(trim === new_trim, {what, ": cal_ok only with the new trim"});
+          repeat (10) @(posedge clk_pin);
+          check_pd_pins(trim, cal_ok, what);
+          #3 pd = 1'b0;
+          wait_ready(WAKE_CLOCKS + 10, taken);
+          check(taken == WAKE_CLOCKS, {what, ": wake count"});
+          check(trim === old_trim || trim === new_trim, {what, ": trim old or new after the wake"});
+          if (cal_ok === 1'b1)
+            check(trim === new_trim, {what, ": cal_ok after the wake only with the new trim"});
+          if (states[s] == RESWEEP || states[s] == CHECK)
+            check(trim === old_trim && cal_ok === 1'b0, {what, ": old trim kept"});
+          if (states[s] == FINISH)
+            check(trim === new_trim, {what, ": new trim kept"});
+        end
+      end
+    end
+    nand_delay = 0.1;
+    keep_pd_delay = 0.0;
+  endtask
+
+  // Case: pd at every phase of wake-up and calibration. The old trim and cal_ok stay unless the
+  // select has switched, and the wake count after it is exact.
+  task automatic case_pd_phases();
+    for (int phase = 0; phase < 17; phase++) begin
+      int taken;
+      logic [3:0] old_trim;
+      logic [3:0] new_trim;
+      logic calibrating;
+      string what;
+      fresh_start();
+      low_edge = 2;
+      high_edge = 9;
+      calibrate(taken);
+      old_trim = 4'd5;
+      new_trim = 4'd7;
+      check(trim === old_trim && cal_ok === 1'b1, "window 2..9 gives trim 5");
+      low_edge = 3;
+      high_edge = 12;
+      calibrating = phase >= 5;
+      if (phase == 16) begin
+        // a failing window, for the fail dwell
+        low_edge = 0;
+        high_edge = 6;
+        new_trim = old_trim;
+      end
+      if (!calibrating) begin
         @(posedge clk_pin);
         #2 pd = 1'b1;
-        #1;
-        check(trim === old_trim || trim === new_trim,
-              $sformatf("race at state %b, delays %0.2f/%0.2f: trim %0d is old or new", states[s],
-                        nand_delay, pd_delay, trim));
-        if (cal_ok === 1'b1)
-          check(trim === new_trim, "race: cal_ok only with the new trim");
-        repeat (10) @(posedge clk_pin);
+        repeat (4) @(posedge clk_pin);
         #3 pd = 1'b0;
-        wait_ready(WAKE_CLOCKS + 10, taken);
-        check(trim === old_trim || trim === new_trim, "race: trim old or new after the wake");
-        if (cal_ok === 1'b1)
-          check(trim === new_trim, "race: cal_ok after the wake only with the new trim");
-        if (states[s] == 4'b0011)
-          check(trim === old_trim && cal_ok === 1'b0, "race during the sweep keeps the old trim");
-        nand_delay = 0.0;
-        pd_delay = 0.0;
-      end
+      end else
+        start_calibration();
+      case (phase)
+        0: wait (keep.sync === 2'b01);
+        1: wait (keep.sync === 2'b11);
+        2: wait (ctrl.state == WAKE && ctrl.code == 4'd0 && ctrl.count == 4'd3);
+        3: wait (ctrl.state == WAKE && ctrl.code == 4'd5);
+        4: wait (ctrl.state == WAKE && ctrl.code == 4'd9 && ctrl.count == 4'd15);
+        5: wait (ctrl.state == SWEEP && ctrl.code == 4'd0);
+        6: wait (ctrl.state == SWEEP && ctrl.code == 4'd7 && ctrl.count == 4'd8);
+        7: wait (ctrl.state == SWEEP && ctrl.code == 4'd15 && ctrl.count == 4'd15);
+        8: wait (ctrl.state == RESWEEP && ctrl.code == 4'd0);
+        9: wait (ctrl.state == RESWEEP && ctrl.code == 4'd9);
+        10: wait (ctrl.state == RESWEEP && ctrl.code == 4'd15 && ctrl.count == 4'd15);
+        11: wait (ctrl.state == CHECK && ctrl.count == 4'd4);
+        12: wait (ctrl.state == LOAD);
+        13: wait (ctrl.state == SELECT);
+        14: wait (ctrl.state == FINISH);
+        15: wait (ctrl.state == IDLE && ready === 1'b1);
+        16: wait (ctrl.state == FAIL && ctrl.count == 4'd6);
+      endcase
+      what = $sformatf("pd at phase %0d (state %b code %0d count %0d)", phase, ctrl.state,
+                       ctrl.code, ctrl.count);
+      #3 pd = 1'b1;
+      repeat (6) @(posedge clk_pin);
+      check_pd_pins(trim, cal_ok, what);
+      #3 pd = 1'b0;
+      wait_ready(WAKE_CLOCKS + 10, taken);
+      check(taken == WAKE_CLOCKS, $sformatf("%s: ready after %0d clocks", what, taken));
+      if (!calibrating)
+        check(trim === old_trim && cal_ok === 1'b1, {what, ": trim and cal_ok kept"});
+      else if (phase < 13 || phase == 16)
+        check(trim === old_trim && cal_ok === 1'b0, {what, ": old trim, cal_ok low"});
+      else if (phase == 13)
+        check((trim === old_trim || trim === new_trim) && cal_ok === 1'b0,
+              {what, ": old or new trim, cal_ok low"});
+      else if (phase == 14)
+        check(trim === new_trim, {what, ": new trim"});
+      else
+        check(trim === new_trim && cal_ok === 1'b1, {what, ": new trim and cal_ok"});
+      clocks(2 * DWELL);
+      check(ready === 1'b1, {what, ": stays idle"});
+      // the macro still calibrates
+      low_edge = 4;
+      high_edge = 10;
+      calibrate(taken);
+      check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, {what, ": calibrates afterwards"});
     end
   endtask
 
@@ -512,26 +964,109 @@ module rds_ctrl_tb;
         start_calibration();
       end
     join
-    wait_ready(2 * 16 * DWELL + 3 * DWELL + 20, taken);
+    wait_ready(CALIBRATION_LIMIT, taken);
     check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd9, "cal_start mid-calibration restarts");
+    // A cal_start whose edge lands in the loading cycles waits for the select to switch, leaves
+    // cal_ok low and starts the next calibration
+    for (int offset = 0; offset < 8; offset++) begin
+      logic [3:0] old_trim;
+      old_trim = trim;
+      low_edge = 2;
+      high_edge = 8;
+      fork
+        start_calibration();
+        begin
+          wait (ctrl.state == CHECK && ctrl.count == 4'd11);
+          low_edge = 4;
+          high_edge = 12;
+          repeat (offset) @(posedge clk_int);
+          @(posedge clk_pin);
+          #4 cal_start = 1'b1;
+          repeat (6) @(posedge clk_pin);
+          #4 cal_start = 1'b0;
+        end
+      join
+      wait (ctrl.state == SWEEP);
+      #1;
+      check(cal_ok === 1'b0, $sformatf("cal_start %0d clocks before the load: cal_ok low", offset));
+      check(trim === 4'd5 || trim === old_trim,
+            $sformatf("cal_start %0d clocks before the load: trim old or new", offset));
+      wait_ready(CALIBRATION_LIMIT, taken);
+      check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd8,
+            $sformatf("cal_start %0d clocks before the load: served", offset));
+    end
+  endtask
+
+  localparam int CASES = 12;
+
+  task automatic run(input int index);
+    int checks_before = checks;
+    int failures_before = failures;
+    string name;
+    case (index)
+      0: begin
+        name = "reset";
+        case_reset();
+      end
+      1: begin
+        name = "wake";
+        case_wake();
+      end
+      2: begin
+        name = "normal";
+        case_normal();
+      end
+      3: begin
+        name = "window_edges";
+        case_window_edges();
+      end
+      4: begin
+        name = "power_down";
+        case_power_down();
+      end
+      5: begin
+        name = "start_across_pd";
+        case_start_across_pd();
+      end
+      6: begin
+        name = "scramble";
+        case_scramble();
+      end
+      7: begin
+        name = "windows";
+        case_windows();
+      end
+      8: begin
+        name = "fail_dwell";
+        case_fail_dwell();
+      end
+      9: begin
+        name = "race";
+        case_race();
+      end
+      10: begin
+        name = "pd_phases";
+        case_pd_phases();
+      end
+      11: begin
+        name = "restart";
+        case_restart();
+      end
+    endcase
+    $display("CASE %s checks %0d failures %0d", name, checks - checks_before,
+             failures - failures_before);
   endtask
 
   initial begin
-    case_reset();
-    case_wake();
-    case_normal();
-    case_window_edges();
-    case_power_down();
-    case_windows();
-    case_fail_dwell();
-    case_race();
-    case_restart();
+    for (int i = 0; i < CASES; i++)
+      run(i);
+    $display("DEPOSIT bits %0d", deposited);
     $display("RESULT checks %0d failures %0d", checks, failures);
     $finish;
   end
 
   initial begin
-    #20ms;
+    #200ms;
     $display("FAIL bench timed out");
     $display("RESULT checks %0d failures %0d", checks, failures + 1);
     $finish;

@@ -1,0 +1,254 @@
+* Power-up from forced bad states, synthesised logic of both domains, clk at 50 MHz
+
+.include $ROOT/spice/rds_core.spice
+.include $ROOT/build/synth/rds_encoder.spice
+.include $ROOT/build/synth/rds_keep.spice
+.include $ROOT/build/synth/rds_ctrl.spice
+.include $ROOT/spice/rds_top.spice
+.include $ROOT/benches/top_fixture.inc
+
+Vrail rail 0 {vdd}
+Rrail rail vdd 1
+
+* pd falls 1 ns before a falling clk edge, which is the first edge that the release synchroniser
+* takes, so the release comes about one clock period after pd
+Vclk clk_src 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
+Vrst rst_src 0 {vdd}
+Vpd pd_src 0 PWL(0 {vdd} 13.8n {vdd} 14n 0)
+Vcal cal_src 0 0
+
+* Case parameters, set per transient with alterparam. In the powered cases vdd_sw starts charged
+* while pd is still high, standing in for flops that came up in bad states as the header turned on.
+.param powered=1 state=10 count=0 valid=0 ready_bit=1
+.param on={powered*vdd}
+.param state3={floor(state/8)-2*floor(state/16)} state2={floor(state/4)-2*floor(state/8)}
+.param state1={floor(state/2)-2*floor(state/4)} state0={state-2*floor(state/2)}
+.param count3={floor(count/8)-2*floor(count/16)} count2={floor(count/4)-2*floor(count/8)}
+.param count1={floor(count/2)-2*floor(count/4)} count0={count-2*floor(count/2)}
+
+* switched rail, after the fixture's line so that this one holds
+.ic v(xtop.vdd_sw)={on}
+
+* kept state: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted)
+.ic v(xtop.xkeep.xbank_0__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_0__bank0_latch.qint_b)=0
+.ic v(xtop.xkeep.xbank_1__bank0_latch.qint)=0 v(xtop.xkeep.xbank_1__bank0_latch.qint_b)={vdd}
+.ic v(xtop.xkeep.xbank_2__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_2__bank0_latch.qint_b)=0
+.ic v(xtop.xkeep.xbank_3__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_3__bank0_latch.qint_b)=0
+.ic v(xtop.xkeep.xbank_0__bank1_latch.qint)={vdd} v(xtop.xkeep.xbank_0__bank1_latch.qint_b)=0
+.ic v(xtop.xkeep.xbank_1__bank1_latch.qint)={vdd} v(xtop.xkeep.xbank_1__bank1_latch.qint_b)=0
+.ic v(xtop.xkeep.xbank_2__bank1_latch.qint)=0 v(xtop.xkeep.xbank_2__bank1_latch.qint_b)={vdd}
+.ic v(xtop.xkeep.xbank_3__bank1_latch.qint)=0 v(xtop.xkeep.xbank_3__bank1_latch.qint_b)={vdd}
+.ic v(xtop.xkeep.xselect_latch.qint)={vdd} v(xtop.xkeep.xselect_latch.qint_b)=0
+.ic v(xtop.xkeep.xcal_ok_latch.qint)={vdd} v(xtop.xkeep.xcal_ok_latch.qint_b)=0
+
+* release synchroniser at 00, clock high while pd is high
+.ic v(xtop.xkeep.sync_0)=0 v(xtop.xkeep.xsync_0_reg.net5)=0 v(xtop.xkeep.xsync_0_reg.net4)=0
++ v(xtop.xkeep.xsync_0_reg.net1)={vdd} v(xtop.xkeep.xsync_0_reg.net2)={vdd}
++ v(xtop.xkeep.xsync_0_reg.net6)={vdd}
+.ic v(xtop.awake)=0 v(xtop.xkeep.xawake_reg.net5)=0 v(xtop.xkeep.xawake_reg.net4)=0
++ v(xtop.xkeep.xawake_reg.net1)={vdd} v(xtop.xkeep.xawake_reg.net2)={vdd}
++ v(xtop.xkeep.xawake_reg.net6)={vdd}
+
+* Switched flops, all at 0 V in the unpowered case. We hold the clock gate latch open, so that
+* gclk is high with the NAND2 output and the masters hold the forced values too.
+.ic v(xtop.xctrl.gate_latched)={on} v(xtop.xctrl.xgate_latched_reg.qint)={on}
++ v(xtop.xctrl.xgate_latched_reg.qint_b)=0
+.ic v(xtop.xctrl.state_3)={on*state3} v(xtop.xctrl.xstate_3_reg.net5)={on*state3}
++ v(xtop.xctrl.xstate_3_reg.net4)={on*state3} v(xtop.xctrl.xstate_3_reg.net1)={on*(1-state3)}
++ v(xtop.xctrl.xstate_3_reg.net2)={on*(1-state3)} v(xtop.xctrl.xstate_3_reg.net6)={on*(1-state3)}
+.ic v(xtop.xctrl.state_2)={on*state2} v(xtop.xctrl.xstate_2_reg.net5)={on*state2}
++ v(xtop.xctrl.xstate_2_reg.net4)={on*state2} v(xtop.xctrl.xstate_2_reg.net1)={on*(1-state2)}
++ v(xtop.xctrl.xstate_2_reg.net2)={on*(1-state2)} v(xtop.xctrl.xstate_2_reg.net6)={on*(1-state2)}
+.ic v(xtop.xctrl.state_1)={on*state1} v(xtop.xctrl.xstate_1_reg.net5)={on*state1}
++ v(xtop.xctrl.xstate_1_reg.net4)={on*state1} v(xtop.xctrl.xstate_1_reg.net1)={on*(1-state1)}
++ v(xtop.xctrl.xstate_1_reg.net2)={on*(1-state1)} v(xtop.xctrl.xstate_1_reg.net6)={on*(1-state1)}
+.ic v(xtop.xctrl.state_0)={on*state0} v(xtop.xctrl.xstate_0_reg.net5)={on*state0}
++ v(xtop.xctrl.xstate_0_reg.net4)={on*state0} v(xtop.xctrl.xstate_0_reg.net1)={on*(1-state0)}
++ v(xtop.xctrl.xstate_0_reg.net2)={on*(1-state0)} v(xtop.xctrl.xstate_0_reg.net6)={on*(1-state0)}
+.ic v(xtop.xctrl.count_3)={on*count3} v(xtop.xctrl.xcount_3_reg.net5)={on*count3}
++ v(xtop.xctrl.xcount_3_reg.net4)={on*count3} v(xtop.xctrl.xcount_3_reg.net1)={on*(1-count3)}
++ v(xtop.xctrl.xcount_3_reg.net2)={on*(1-count3)} v(xtop.xctrl.xcount_3_reg.net6)={on*(1-count3)}
+.ic v(xtop.xctrl.count_2)={on*count2} v(xtop.xctrl.xcount_2_reg.net5)={on*count2}
++ v(xtop.xctrl.xcount_2_reg.net4)={on*count2} v(xtop.xctrl.xcount_2_reg.net1)={on*(1-count2)}
++ v(xtop.xctrl.xcount_2_reg.net2)={on*(1-count2)} v(xtop.xctrl.xcount_2_reg.net6)={on*(1-count2)}
+.ic v(xtop.xctrl.count_1)={on*count1} v(xtop.xctrl.xcount_1_reg.net5)={on*count1}
++ v(xtop.xctrl.xcount_1_reg.net4)={on*count1} v(xtop.xctrl.xcount_1_reg.net1)={on*(1-count1)}
++ v(xtop.xctrl.xcount_1_reg.net2)={on*(1-count1)} v(xtop.xctrl.xcount_1_reg.net6)={on*(1-count1)}
+.ic v(xtop.xctrl.count_0)={on*count0} v(xtop.xctrl.xcount_0_reg.net5)={on*count0}
++ v(xtop.xctrl.xcount_0_reg.net4)={on*count0} v(xtop.xctrl.xcount_0_reg.net1)={on*(1-count0)}
++ v(xtop.xctrl.xcount_0_reg.net2)={on*(1-count0)} v(xtop.xctrl.xcount_0_reg.net6)={on*(1-count0)}
+.ic v(xtop.xctrl.valid)={on*valid} v(xtop.xctrl.xvalid_reg.net5)={on*valid}
++ v(xtop.xctrl.xvalid_reg.net4)={on*valid} v(xtop.xctrl.xvalid_reg.net1)={on*(1-valid)}
++ v(xtop.xctrl.xvalid_reg.net2)={on*(1-valid)} v(xtop.xctrl.xvalid_reg.net6)={on*(1-valid)}
+.ic v(xtop.xctrl.ready)={on*ready_bit} v(xtop.xctrl.xready_reg.net5)={on*ready_bit}
++ v(xtop.xctrl.xready_reg.net4)={on*ready_bit} v(xtop.xctrl.xready_reg.net1)={on*(1-ready_bit)}
++ v(xtop.xctrl.xready_reg.net2)={on*(1-ready_bit)} v(xtop.xctrl.xready_reg.net6)={on*(1-ready_bit)}
+
+.control
+save vdd pd xtop.vdd_sw xtop.awake ready droop over cal_ok trim0 trim1 trim2 trim3
+save xtop.xctrl.state_3 xtop.xctrl.state_2 xtop.xctrl.state_1 xtop.xctrl.state_0
+save xtop.xctrl.count_3 xtop.xctrl.count_2 xtop.xctrl.count_1 xtop.xctrl.count_0
+save xtop.xctrl.valid xtop.xctrl.ready xtop.xkeep.sync_0
+
+* totals live in the const plot, since vectors made after a tran vanish with the next one
+setplot const
+let trim_errors = 0
+let cal_ok_errors = 0
+let rises = 0
+let force_errors = 0
+let measure_failures = 0
+let dip_mv = 0
+let charge_ns = 0
+let release_ns = 0
+let release_sw_v = 0
+let peak_mv = 0
+let unset = 1e30
+
+* FINISH; CHECK at the last count with valid high; unpowered domain for the inrush
+compose case_powered values 1 1 0
+compose case_state values 10 2 0
+compose case_count values 0 15 0
+compose case_valid values 0 1 0
+compose case_ready values 1 1 0
+compose case_stop values 200e-9 200e-9 120e-9
+* kept pins trim0 trim1 trim2 trim3 cal_ok: trim 11, cal_ok 1
+compose pin_expect values 1 1 0 1 1
+let case_k = 0
+let pin_k = 0
+let flop_k = 0
+
+while case_k lt 3
+  let case_p = case_powered[case_k]
+  let case_s = case_state[case_k]
+  let case_c = case_count[case_k]
+  let case_v = case_valid[case_k]
+  let case_r = case_ready[case_k]
+  let stop = case_stop[case_k]
+  alterparam powered = $&case_p
+  alterparam state = $&case_s
+  alterparam count = $&case_c
+  alterparam valid = $&case_v
+  alterparam ready_bit = $&case_r
+  reset
+  tran 0.5n $&stop
+
+  let m_level = unset
+  meas tran m_level avg v(vdd) from=4n to=13n
+  let half = m_level/2
+  let low_limit = 0.2*m_level
+  let high_limit = 0.8*m_level
+  let m_vdd_min = unset
+  meas tran m_vdd_min min v(vdd) from=13.8n to=$&stop
+  let m_pd_fall = unset
+  meas tran m_pd_fall when v(pd)=$&half fall=1
+  let m_release = unset
+  meas tran m_release when v(xtop.awake)=$&half rise=1
+  let m_check = (m_level eq unset) + (m_vdd_min eq unset) + (m_pd_fall eq unset) + (m_release eq unset)
+  let const.measure_failures = measure_failures + m_check
+  let dip = (m_level - m_vdd_min)*1e3
+  if dip gt dip_mv
+    let const.dip_mv = dip
+  end
+  let release = (m_release - m_pd_fall)*1e9
+  if release gt release_ns
+    let const.release_ns = release
+  end
+
+  * the kept pins must stay near their rails for the whole run
+  let const.pin_k = 0
+  foreach pin trim0 trim1 trim2 trim3 cal_ok
+    let m_low = unset
+    let m_high = unset
+    meas tran m_low min v($pin) from=0 to=$&stop
+    meas tran m_high max v($pin) from=0 to=$&stop
+    let const.measure_failures = measure_failures + (m_low eq unset) + (m_high eq unset)
+    if pin_expect[pin_k] eq 1
+      let bad = m_low lt high_limit
+    else
+      let bad = m_high gt low_limit
+    end
+    if pin_k lt 4
+      let const.trim_errors = trim_errors + bad
+    else
+      let const.cal_ok_errors = cal_ok_errors + bad
+    end
+    let const.pin_k = pin_k + 1
+  end
+
+  * ready and the flags must not rise
+  let case_rises = 0
+  foreach pin ready droop over
+    let m_high = unset
+    meas tran m_high max v($pin) from=0 to=$&stop
+    let const.measure_failures = measure_failures + (m_high eq unset)
+    let case_rises = case_rises + (m_high gt half)
+    if m_high*1e3 gt peak_mv
+      let const.peak_mv = m_high*1e3
+    end
+  end
+  let const.rises = rises + case_rises
+
+  * the forced states must be there at the start, or the case proves nothing
+  let flop_expect = vector(10)
+  let flop_expect[0] = floor(case_s/8) - 2*floor(case_s/16)
+  let flop_expect[1] = floor(case_s/4) - 2*floor(case_s/8)
+  let flop_expect[2] = floor(case_s/2) - 2*floor(case_s/4)
+  let flop_expect[3] = case_s - 2*floor(case_s/2)
+  let flop_expect[4] = floor(case_c/8) - 2*floor(case_c/16)
+  let flop_expect[5] = floor(case_c/4) - 2*floor(case_c/8)
+  let flop_expect[6] = floor(case_c/2) - 2*floor(case_c/4)
+  let flop_expect[7] = case_c - 2*floor(case_c/2)
+  let flop_expect[8] = case_v
+  let flop_expect[9] = case_r
+  let const.flop_k = 0
+  let case_force = 0
+  foreach node xtop.xctrl.state_3 xtop.xctrl.state_2 xtop.xctrl.state_1 xtop.xctrl.state_0 xtop.xctrl.count_3 xtop.xctrl.count_2 xtop.xctrl.count_1 xtop.xctrl.count_0 xtop.xctrl.valid xtop.xctrl.ready
+    let start = v($node)[0]
+    if flop_expect[flop_k] eq 1
+      let case_force = case_force + (start lt high_limit)
+    else
+      let case_force = case_force + (start gt low_limit)
+    end
+    let const.flop_k = flop_k + 1
+  end
+  let case_force = case_force + (v(xtop.xkeep.sync_0)[0] gt low_limit) + (v(xtop.awake)[0] gt low_limit)
+  if case_p eq 1
+    let case_force = case_force + (v(xtop.vdd_sw)[0] lt 0.99*m_level)
+  else
+    let case_force = case_force + (v(xtop.vdd_sw)[0] gt 0.01*m_level)
+  end
+  let const.force_errors = force_errors + case_force
+
+  let m_sw = unset
+  meas tran m_sw find v(xtop.vdd_sw) at=$&m_release
+  let const.measure_failures = measure_failures + (m_sw eq unset)
+
+  * vdd_sw charge time, in the unpowered case
+  if case_p eq 0
+    let m_charge = unset
+    let sw_ninety = 0.9*m_level
+    meas tran m_charge when v(xtop.vdd_sw)=$&sw_ninety rise=1
+    let const.measure_failures = measure_failures + (m_charge eq unset)
+    let const.charge_ns = (m_charge - m_pd_fall)*1e9
+    let const.release_sw_v = m_sw
+  end
+
+  let case_n = case_k + 1
+  echo "case $&case_n: dip $&dip mV, release $&release ns after pd, vdd_sw $&m_sw V at release, $&case_rises rises, $&case_force forcing errors"
+  let const.case_k = case_k + 1
+end
+
+let errors = trim_errors + cal_ok_errors + rises + force_errors + measure_failures
+echo "trim_errors = $&trim_errors"
+echo "cal_ok_errors = $&cal_ok_errors"
+echo "rises = $&rises"
+echo "force_errors = $&force_errors"
+echo "measure_failures = $&measure_failures"
+echo "errors = $&errors"
+echo "dip_mv = $&dip_mv"
+echo "peak_mv = $&peak_mv"
+echo "charge_ns = $&charge_ns"
+echo "release_ns = $&release_ns"
+echo "release_sw_v = $&release_sw_v"
+.endc
+.end

@@ -1,0 +1,48 @@
+# Records outside CI: the crossings and the 100-draw mismatch run of the cell
+
+CROSSINGS := $(BUILD)/crossings
+CROSSING_CONFIG := sweeps/crossings.toml
+
+# name:bench:corner:extra --at settings (commas joined by +)
+CROSSING_RUNS := \
+  low_slow:droop_low:slow: \
+  low_sf:droop_low:sf: \
+  step_fast_low:droop_step:fast:vdd=1.08 \
+  low_fast:droop_low:fast:vdd=1.08 \
+  step_fs:droop_step:fs: \
+  track_fast_low:bcmp_track:fast:vdd=1.08 \
+  track_fs:bcmp_track:fs: \
+  step_ff_wcs:droop_step:ff_wcs: \
+  step_ss_bcs:droop_step:ss_bcs: \
+  low_ss_bcs:droop_low:ss_bcs: \
+  track_ff_wcs:bcmp_track:ff_wcs: \
+  track_ss_bcs:bcmp_track:ss_bcs: \
+  sweep_ff_wcs:trim_sweep:ff_wcs: \
+  sweep_ss_bcs:trim_sweep:ss_bcs: \
+  sweep_fast_low:trim_sweep:fast:vdd=1.08 \
+  track_sf_hot:bcmp_track:sf:temp=105+code=1,14 \
+  track_fs_cold:bcmp_track:fs:temp=-20+code=1,14
+
+crossing_name = $(word 1,$(subst :, ,$(1)))
+crossing_stamps := $(foreach run,$(CROSSING_RUNS),$(CROSSINGS)/$(call crossing_name,$(run)).log)
+
+.PHONY: crossings mismatch
+
+# One signoff run folder each, so the runs can go in parallel
+$(CROSSINGS)/%.log: $(CROSSING_CONFIG) netlists synth
+	@mkdir -p $(@D)
+	@run="$(filter $*:%,$(CROSSING_RUNS))"; \
+	  bench=$$(echo $$run | cut -d: -f2); corner=$$(echo $$run | cut -d: -f3); \
+	  extra=$$(echo $$run | cut -d: -f4); at=""; \
+	  for item in $$(echo $$extra | tr '+' ' '); do at="$$at --at $$item"; done; \
+	  echo "crossing $*: $$bench at $$corner $$extra"; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$at --out $(CROSSINGS)/$* > $@.part 2>&1; \
+	  status=$$?; mv $@.part $@; test $$status -eq 0 || { echo "crossing $* failed, see $@" >&2; exit 1; }
+
+crossings: $(crossing_stamps)
+	@for log in $(crossing_stamps); do echo "== $$(basename $$log .log)"; grep -E '^row ' $$log; done | tee $(CROSSINGS)/summary.txt
+
+mismatch: netlists
+	@mkdir -p $(BUILD)/mismatch
+	signoff sim sweeps/mismatch.toml trim_sweep --corner tt --samples 100 --out $(BUILD)/mismatch/run > $(BUILD)/mismatch/trim_sweep.log 2>&1; \
+	  status=$$?; grep -E '^row ' $(BUILD)/mismatch/trim_sweep.log; exit $$status

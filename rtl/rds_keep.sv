@@ -1,0 +1,123 @@
+// Always-on state of the rebound droop sensor and the clamps on every net that leaves vdd_sw.
+// Two trim banks, the bank select and cal_ok are kit latches that rds_ctrl writes with strobes,
+// and a two-flop synchroniser on the clock NAND2 output holds the switched domain asleep until two
+// clocks after pd falls. While it is asleep every clamp has its awake or asleep input at the
+// controlling value, so the strobes read hold, the latches' data and the pins read low.
+`timescale 1ns / 1ps
+
+module rds_keep (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pdb,
+  input  logic [6:0] qb,
+  input  logic       bank0_load,
+  input  logic       bank1_load,
+  input  logic [3:0] bank_data_n,
+  input  logic       select_load,
+  input  logic       select_data_n,
+  input  logic       cal_ok_set,
+  input  logic       cal_ok_clear,
+  input  logic [3:0] core_trim_n,
+  input  logic       ready_n,
+  input  logic [2:0] code_n,
+  input  logic       droop_n,
+  input  logic       over_n,
+  output logic       awake,
+  output logic       select,
+  output logic [3:0] trim,
+  output logic [3:0] core_trim,
+  output logic [6:0] therm,
+  output logic [2:0] code,
+  output logic       droop,
+  output logic       over,
+  output logic       ready,
+  output logic       cal_ok
+);
+
+  logic       sync_reset_n;
+  logic [1:0] sync;
+  logic       asleep;
+  logic       bank0_gate_n;
+  logic       bank1_gate_n;
+  logic       select_gate_n;
+  logic       cal_ok_gate_n;
+  logic       cal_ok_clear_n;
+  logic       cal_ok_reset_n;
+  logic [3:0] bank_data;
+  logic       select_data;
+  logic [3:0] bank0;
+  logic [3:0] bank1;
+  logic [3:0] kept;
+
+  // Power-up synchroniser
+  (* keep *) sg13g2_and2_1 sync_reset_gate (.X(sync_reset_n), .A(pdb), .B(rst_n));
+
+  always_ff @(posedge clk or negedge sync_reset_n)
+    if (!sync_reset_n)
+      sync <= 2'b00;
+    else
+      sync <= {sync[0], pdb};
+
+  assign awake = sync[1];
+
+  (* keep *) sg13g2_inv_1 asleep_driver (.Y(asleep), .A(awake));
+
+  // Strobe clamps, high (hold) while asleep. The strobes close the latches through awake directly,
+  // while the data clamps act only after the asleep inverter, so a pd edge during a write cannot
+  // change the data before the latch is shut.
+  (* keep *) sg13g2_nand2_1 bank0_clamp (.Y(bank0_gate_n), .A(bank0_load), .B(awake));
+  (* keep *) sg13g2_nand2_1 bank1_clamp (.Y(bank1_gate_n), .A(bank1_load), .B(awake));
+  (* keep *) sg13g2_nand2_1 select_clamp (.Y(select_gate_n), .A(select_load), .B(awake));
+  (* keep *) sg13g2_nand2_1 cal_ok_set_clamp (.Y(cal_ok_gate_n), .A(cal_ok_set), .B(awake));
+  (* keep *) sg13g2_nand2_1 cal_ok_clear_clamp (.Y(cal_ok_clear_n), .A(cal_ok_clear), .B(awake));
+
+  // Data clamps, low while asleep, which is also the latches' low-leakage input
+  for (genvar i = 0; i < 4; i++) begin : data_clamp
+    (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep));
+  end
+
+  (* keep *) sg13g2_nor2_1 select_data_clamp (.Y(select_data), .A(select_data_n), .B(asleep));
+
+  // Kept state
+  for (genvar i = 0; i < 4; i++) begin : bank
+    (* keep *) sg13g2_dllrq_1 bank0_latch (.Q(bank0[i]), .D(bank_data[i]), .GATE_N(bank0_gate_n),
+                                           .RESET_B(rst_n));
+    (* keep *) sg13g2_dllrq_1 bank1_latch (.Q(bank1[i]), .D(bank_data[i]), .GATE_N(bank1_gate_n),
+                                           .RESET_B(rst_n));
+  end
+
+  (* keep *) sg13g2_dllrq_1 select_latch (.Q(select), .D(select_data), .GATE_N(select_gate_n),
+                                          .RESET_B(rst_n));
+
+  // cal_ok takes awake as its data, which is high whenever the set strobe can open it
+  (* keep *) sg13g2_and2_1 cal_ok_reset_gate (.X(cal_ok_reset_n), .A(cal_ok_clear_n), .B(rst_n));
+  (* keep *) sg13g2_dllrq_1 cal_ok_latch (.Q(cal_ok), .D(awake), .GATE_N(cal_ok_gate_n),
+                                          .RESET_B(cal_ok_reset_n));
+
+  // Kept trim, for the pins and rds_ctrl
+  for (genvar i = 0; i < 4; i++) begin : trim_mux
+    (* keep *) sg13g2_mux2_1 mux (.X(kept[i]), .A0(bank0[i]), .A1(bank1[i]), .S(select));
+  end
+
+  assign trim[2:0] = kept[2:0];
+
+  (* keep *) sg13g2_inv_1 trim3_inverter (.Y(trim[3]), .A(kept[3]));
+
+  // Output clamps, low while asleep
+  for (genvar i = 0; i < 7; i++) begin : therm_clamp
+    (* keep *) sg13g2_nor2_1 clamp (.Y(therm[i]), .A(qb[i]), .B(asleep));
+  end
+
+  for (genvar i = 0; i < 4; i++) begin : core_trim_clamp
+    (* keep *) sg13g2_nor2_1 clamp (.Y(core_trim[i]), .A(core_trim_n[i]), .B(asleep));
+  end
+
+  for (genvar i = 0; i < 3; i++) begin : code_clamp
+    (* keep *) sg13g2_nor2_1 clamp (.Y(code[i]), .A(code_n[i]), .B(asleep));
+  end
+
+  (* keep *) sg13g2_nor2_1 droop_clamp (.Y(droop), .A(droop_n), .B(asleep));
+  (* keep *) sg13g2_nor2_1 over_clamp (.Y(over), .A(over_n), .B(asleep));
+  (* keep *) sg13g2_nor2_1 ready_clamp (.Y(ready), .A(ready_n), .B(asleep));
+
+endmodule

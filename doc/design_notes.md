@@ -32,18 +32,35 @@ that gave them.
   vdd (0.445), and a 0.5/5 um PMOS gate from the node to vdd balances the master NMOS gate, which gave 0.496
   to 0.508 at tt, slow and fast (bcmp_track).
 - **Node settling at slow.** With the first capacitors the node settled in 112 ns at slow. 5.5 um capacitors
-  gave 85 ns against the 100 ns line.
+  gave 85 ns against the 100 ns line. trim_sweep now prints the node's error one 16-clock dwell at 50 MHz after
+  the 7-to-8 step and after the 15-to-0 jump, and the first of these is a row at 0.5 mV.
 - **Slow buffer input.** The slave output slews at about 0.1 V/ns, and a 0.5 um first buffer inverter crossed
   late, 7.96 ns at slow. 0.13 um gave 6.72 ns.
 - **Threshold sigma.** 0.5 um bars gave 3.75 mV of threshold sigma at code 8, tt (20 draws). 0.7 um bars give
   3.43 mV, under the 4.5 mV line.
 - **Cell leakage.** The second cut leaked 253 nA for seven cells at fast, over the 250 nA line. A 1 um cut switch
   gave 208 nA.
-- **Threshold share of a fast step (open).** The master output settles to 0.64 (slow), 0.70 (tt) and 0.79 (fast)
-  of a step, while its matched capacitors put it near 0.5 at once. With the state frozen 5 ns after a
-  -200 mV step, the slave threshold follows 0.58 (tt) and 0.59 (slow) of the step, while the VDD/2 node follows
-  0.50. bcmp_track reads only the node. A 2:1 split on the master output gave 0.53 at slow but 7.92 ns of delay
-  there, so the matched pair stays and the choice is open.
+- **Cell leakage against the split budget.** The power domains leave the core 0.15 uA. An operating point of
+  one cell in power-down at ff, 1.32 V, 105 C gave 33 nA: 8 nA through the cut switch into the parked string,
+  and 3.4 to 3.8 nA through each off NMOS of the master and the slave. Lengthening the 0.13 um foot switches to
+  0.5 um made them leak more (23 nA each), because the kit's short devices have the higher threshold. We
+  stacked the cut switch, put the master's and the slave's input NMOS on the same foot switch as their
+  self-bias halves, and stacked each foot switch, which gave 11 nA a cell. The split run of pd_current gave
+  0.134 uA for the whole core at fast.
+- **Capacitor plates.** The upper capacitors of the VDD/2 node and of the master output had their bottom plates
+  on the node. All four now have their top plates on the node, so the bottom-plate parasitic goes to a rail.
+- **Threshold share of a fast step.** The master output settles to 0.64 (slow), 0.70 (tt) and 0.79 (fast)
+  of a step, while equal capacitors to vdd and vss put it near 0.5 at once. With the state frozen 5 ns after a
+  -200 mV step the slave threshold followed 0.58 (tt) and 0.59 (slow) of the step, although the VDD/2 node
+  followed 0.50, so the code would step near 69, 207, 345 and 483 mV at first. bcmp_track now reads this share
+  itself, from a frozen copy of the cell whose supply and master output are forced to the values 5 ns and 50 ns
+  after the step. We split the master-output capacitors toward vdd so that the master output follows about its
+  DC slope at once. In hand runs of bcmp_track, 1:1 gave a share of 0.57 to 0.59 over tt, slow and fast, 3:1
+  gave 0.52 to 0.57 and 4:1 gave 0.49 to 0.56. The larger splits cost detection time at slow, since they take
+  overdrive back, so the cell has three units of 2.5 um to vdd and one to vss. With it, detect_delay at slow
+  went from 3.56 to 3.98 ns and detect_delay_low from 5.55 to 6.42 ns (droop_step and droop_low at slow, on the
+  schematic). code_levels then put the seven flips at 84, 228, 380 and 588 mV of droop and 92, 252 and 420 mV
+  of overshoot at tt on the extracted core, against 80, 240, 400 and 560 mV by the divider ratio.
 - **Threshold search in bcmp_track.** The search ran while the supply steps were on and read 520 mV for a
   595 mV threshold. The steps are now off for the search.
 - **Ramp too short in trim_sweep.** At fast the ramp of vdd/2 +- 150 mV missed codes 14 and 15. It is
@@ -59,6 +76,28 @@ that gave them.
   deck sets it.
 - **Control-language traps.** Vectors made with let vanish at the next tran, so the trim search keeps its state
   in the const plot. In a .control block, < and > are redirections, so the decks compare with lt and gt.
+- **Operating point behind the header.** Once the encoder sat on vdd_sw behind rds_header, the operating point
+  of the core fixture failed at several corners and trim codes (tt at codes 5, 8 and 11, slow, fs). Every
+  failure ended in NaN at every node, and the transient operating point that ngspice tries last failed from
+  that state too. The encoder's supply through a resistor of 100 ohm or more failed as well, while 1 ohm and a
+  short converged. Holding vdd_sw at vdd in the operating point with `.ic` and letting it go in the transient
+  converged in every case we tried, so the core and macro fixtures hold the switched rail that way (at 0 V
+  where pd starts high). A transient operating point alone converged in most cases but left the taps far from
+  their values, because it keeps the ladder's capacitors.
+- **Trim through the clamps at time zero.** With the core's trim coming through rds_keep's clamps, the
+  operating point saw code 0, because the domain is asleep until its synchroniser releases. The VDD/2 nodes
+  then needed some hundred ns to settle to the code under test, and the droop flag rose at the release. The
+  core fixture drives the core's trim directly, and only the flags and code pass the clamps.
+- **Cost of an operating point.** Each transient after a reset needs a new operating point, about 5 s of gmin
+  stepping with the full fixture, and droop_min took 14 minutes on the schematic with the header and rds_keep
+  in it. The trip and level benches (droop_min, code_levels) use a lighter fixture with the same load on the
+  cell outputs (the encoder and one clamp input each) on vdd. code_levels at first bisected each cell with
+  transients of its own and had not finished after 30 minutes. It now runs one transient of 49 trials of 20 ns,
+  each 500 ns apart, seven for each cell at 0.7 to 1.3 times its divider-ratio level. With the trim static,
+  the bisection transients of droop_min go back to the default charge tolerance, which halved their time.
+- **Trim search step.** The shared trim search stepped the code every 700 ns. It now steps every 350 ns, a
+  little longer than the controller's dwell of 16 clocks at 50 MHz, which halves the longest transient of
+  every core bench.
 
 ## Logic
 
@@ -71,7 +110,48 @@ that gave them.
 - **Controller leakage.** The controller synthesised to 239 cells (37 flops), against the 35 flops and 60
   gates that the power-down budget assumed. pd_current at fast measured 3.74 uA, of which 3.09 uA is the
   controller, 0.32 uA the core and 0.28 uA the encoder and buffers (a hand split of the pd_current deck with
-  the three blocks on their own supplies).
+  the three blocks on their own supplies). This led to the two power domains below.
+- **RTL never reset after power-up.** rds_ctrl's reset now arrives through a buffer on vdd_sw, so the
+  co-simulated RTL saw no reset edge at power-up. With a random ready the clock gate stayed shut and the
+  registers never cleared. The gate also opens while reset is low, so the two release clocks clear every
+  register. The transistor netlist resets on the level anyway.
+- **Leakage unit.** The Liberty gives leakage power in pW at 1.08 V. A first count that read nW as nA came out
+  8% high. It is divided by 1.08 V now.
+- **cal_start in the loading cycle.** Taking a new request in the cycle that loads a bank would change the
+  code on the edge that shuts the bank's latches. The directed test's data-stability monitor caught it. No
+  request is taken during the load and select cycles, and no set strobe goes out with a request pending.
+- **Yosys rename.** Under `yosys -import`, Tcl's own rename hides the Yosys command, so scripts/synth.tcl
+  calls `yosys rename`.
+- **Icarus messages.** Icarus 13 prints non-fatal "sorry: ifnone" lines for the kit's models. The models still
+  simulate correctly (checked on a latch alone), so make logic-test filters those lines and keeps the exit code.
+
+## Power domains
+
+rds_ctrl and rds_encoder sit on vdd_sw behind rds_header, a 75 um thick-oxide PMOS with about 4 pF of MOS
+decoupling. rds_keep stays on vdd with the ten kept bits as latches, the power-up synchroniser, the clamps and
+four multiplexers for the kept trim. Before the RTL was written the always-on cells were counted from the kit
+Liberty at slow, 1.08 V, 125 C, in pW over 1.08 V and times 17.
+
+| Line (budget) | Cells | Liberty average x17 | In the pd state x17 |
+|---|---|---|---|
+| Latches (0.30 uA) | 10 dllrq_1 | 0.289 uA | 0.260 uA |
+| Clamps and synchroniser (0.20 uA) | 5 nand2, 22 nor2, 2 and2, 1 inv, 2 dfrbpq_1 | 0.266 uA | 0.235 uA |
+| Kept trim multiplexer (no line) | 4 mux2_1, 1 inv | 0.071 uA | 0.050 uA |
+| Input buffers, pd inverter, clock NAND2 (0.10 uA) | 3 buf_1, inv, nand2 | 0.035 uA | 0.033 uA |
+| Total (0.60 uA) | 52 | 0.662 uA | 0.577 uA |
+
+The clamps line is over its budget because the bank data, select data and core trim clamps are NOR2, where
+the plan counted NAND2. With NAND2 the latch inputs would sit high, which costs 7.5 nA a latch. The header's
+gate comes straight from the pd buffer, so it has no driver of its own. The synthesised rds_keep has exactly
+these cells.
+
+The split run of pd_current at fast measured 0.630 uA for rds_keep, 0.134 uA for the core, 0.051 uA for the
+input cells and 0.001 uA through the header, 0.816 uA in all against the 1 uA row.
+
+- **Header too weak.** The first header, 30 um wide, carried a nearly constant 0.24 mA into the decoupling
+  and the logic, and vdd_sw reached 90% 34.6 ns after pd fell at slow (power_up bench). The synchroniser
+  released rds_ctrl at 0.79 V. A 75 um header charges it in 14.8 ns, inside one 50 MHz clock, and the rail
+  dips 0.8 mV at slow and 2.2 mV at fast.
 
 ## Droop from the low end of the range
 
