@@ -16,8 +16,20 @@ include mk/*.mk
 macro: all
 	signoff sim signoff/rds.toml macro --corner tt
 
+# The drawn core's configuration runs beside the macro's on a share of the cores, and its log prints
+# after the macro's. Both must pass.
+CORES := $(shell nproc)
+CORE_JOBS ?= 2
+MACRO_JOBS ?= $(shell echo $$(( $(CORES) > $(CORE_JOBS) + 1 ? $(CORES) - $(CORE_JOBS) : 1 )))
+
 signoff: all
-	signoff run signoff/rds.toml
+	@mkdir -p $(BUILD)
+	@signoff run signoff/rds_core.toml -j $(CORE_JOBS) > $(BUILD)/signoff_rds_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/rds.toml -j $(MACRO_JOBS); macro=$$?; \
+	  wait $$core; core_status=$$?; \
+	  echo "== signoff/rds_core.toml"; cat $(BUILD)/signoff_rds_core.log; \
+	  echo "signoff/rds_core.toml exited with $$core_status, signoff/rds.toml with $$macro"; \
+	  test $$macro -eq 0 && test $$core_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending)"
@@ -26,11 +38,11 @@ pending:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The open items print whatever the sign-off gives, and its exit status is the target's
 test: all
 	$(MAKE) logic-test
-	$(MAKE) signoff
-	$(MAKE) pending
 	$(MAKE) unit
+	@$(MAKE) signoff; status=$$?; $(MAKE) pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

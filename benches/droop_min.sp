@@ -35,8 +35,6 @@ while pass lt 2
   while (high - low) gt 1m
     alterparam step_size = $&size
     reset
-    * The trim is static here, so the default charge tolerance serves and halves the run time.
-    option chgtol=1e-14
     tran 1n 170n
     meas tran rest_vdd find v(vdd) at=18n
     meas tran rest_droop find v(therm3) at=18n

@@ -1,6 +1,12 @@
 * rds_bcmp threshold at each trim code
 
 .param code=8 code_after=8 switch_at=1
+
+* codes to sweep and whether to run the settling check; the mismatch record takes code 8 alone
+.param codes_from=0 codes_to=15 settle_check=1
+Vcodes_from codes_from_node 0 {codes_from}
+Vcodes_to codes_to_node 0 {codes_to}
+Vsettle_check settle_check_node 0 {settle_check}
 .param ramp=3u span=0.25
 
 Vrail rail 0 {vdd}
@@ -37,11 +43,19 @@ Xdut vdd 0 tap pd pdb trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 qb rds
 Cload qb 0 10f
 
 .control
-save v(tap) v(qb) v(half) v(xdut.mid)
+save v(tap) v(qb) v(half) v(xdut.mid) v(codes_from_node) v(codes_to_node) v(settle_check_node)
 let th = vector(16)
 let vd = vector(1)
 let k = 0
-while k < 16
+let last = 15
+let settle = 1
+op
+let const.k = v(codes_from_node)
+let const.last = v(codes_to_node)
+let const.settle = v(settle_check_node)
+destroy
+setplot const
+while k le last
   alterparam code = $&k
   reset
   tran 2n 6.5u
@@ -107,6 +121,9 @@ compose jump_from values 15 7
 compose jump_to values 0 8
 let residual = vector(2)
 let k = 0
+if not settle
+  let k = 2
+end
 while k lt 2
   let jump_a = jump_from[k]
   let jump_b = jump_to[k]

@@ -23,6 +23,11 @@ Vrst rst_src 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 50n 0 50.2n {vdd})
 Vpd pd_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 9u 0 9.0002u {vdd} 11u {vdd} 11.0002u 0)
 Vcal cal_src 0 0
 
+* ngspice's own tolerance, since the checks read codes and edges. Gear at this tolerance makes the
+* controller's co-simulation report a time reversal as vdd_sw powers up, so we integrate with trap.
+.option reltol=1e-3 method=trap
+.param ctrl_delay=100p
+
 .control
 save vdd pd code0 code1 code2 droop over ready therm3 therm4
 tran 1n 14.8u

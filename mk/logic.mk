@@ -77,20 +77,12 @@ synth: $(SYNTH_NETLISTS)
 	    yosys -q -c scripts/cell_count.tcl || exit 1; \
 	done
 
-# d_cosim models of the controller and of the always-on block
+# d_cosim model of the controller
 
 $(BUILD)/cosim/rds_ctrl.vvp: rtl/rds_ctrl.sv
 	$(call need_tool,iverilog)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s rds_ctrl -o $@ $^
 
-# rds_keep instantiates kit cells, so it is compiled with the kit's models where they lie
-$(BUILD)/cosim/rds_keep.vvp: rtl/rds_keep.sv
-	$(call need_tool,iverilog)
-	@mkdir -p $(@D)
-	@for file in $(STDCELL_VERILOG); do test -f $$file || { echo "$$file not found" >&2; exit 1; }; done
-	iverilog -g2012 -Wall -s rds_keep -o $@ $^ $(addprefix -l ,$(STDCELL_VERILOG)) 2> $(BUILD)/cosim/rds_keep.log; \
-	  status=$$?; grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' \
-	  $(BUILD)/cosim/rds_keep.log >&2; test $$status -eq 0
+cosim: $(BUILD)/cosim/rds_ctrl.vvp
 
-cosim: $(BUILD)/cosim/rds_ctrl.vvp $(BUILD)/cosim/rds_keep.vvp

@@ -1,6 +1,7 @@
 # Records outside CI: the crossings and the 100-draw mismatch run of the cell
 
 CROSSINGS := $(BUILD)/crossings
+SWEEP_JOBS ?= $(shell nproc)
 CROSSING_CONFIG := sweeps/crossings.toml
 
 # name:bench:corner:extra --at settings (commas joined by +)
@@ -36,13 +37,14 @@ $(CROSSINGS)/%.log: $(CROSSING_CONFIG) netlists synth
 	  extra=$$(echo $$run | cut -d: -f4); at=""; \
 	  for item in $$(echo $$extra | tr '+' ' '); do at="$$at --at $$item"; done; \
 	  echo "crossing $*: $$bench at $$corner $$extra"; \
-	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$at --out $(CROSSINGS)/$* > $@.part 2>&1; \
-	  status=$$?; mv $@.part $@; test $$status -eq 0 || { echo "crossing $* failed, see $@" >&2; exit 1; }
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$at -j 1 --out $(CROSSINGS)/$* > $@.part 2>&1; \
+	  status=$$?; if test $$status -eq 0; then mv $@.part $@; else mv $@.part $@.failed; \
+	  echo "crossing $* failed, see $@.failed" >&2; exit 1; fi
 
 crossings: $(crossing_stamps)
 	@for log in $(crossing_stamps); do echo "== $$(basename $$log .log)"; grep -E '^row ' $$log; done | tee $(CROSSINGS)/summary.txt
 
 mismatch: netlists
 	@mkdir -p $(BUILD)/mismatch
-	signoff sim sweeps/mismatch.toml trim_sweep --corner tt --samples 100 --out $(BUILD)/mismatch/run > $(BUILD)/mismatch/trim_sweep.log 2>&1; \
+	signoff sim sweeps/mismatch.toml trim_sweep --corner tt --samples 100 -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/run > $(BUILD)/mismatch/trim_sweep.log 2>&1; \
 	  status=$$?; grep -E '^row ' $(BUILD)/mismatch/trim_sweep.log; exit $$status

@@ -50,10 +50,13 @@ Xout_select_data_n select_data_n select_data_n_bridge VDD VSS sg13g2_buf_1
 Xout_cal_ok_set cal_ok_set cal_ok_set_bridge VDD VSS sg13g2_buf_1
 Xout_cal_ok_clear cal_ok_clear cal_ok_clear_bridge VDD VSS sg13g2_buf_1
 
-* Thresholds at half the supply, 50 ps through each bridge, 100 ps for the registers. rst_n comes
+* Thresholds at half the supply and 50 ps through each bridge. The registers' delay is the deck's
+* ctrl_delay, since a delay longer than the step ceiling lets d_cosim hand its outputs over without
+* cutting ngspice's step. rst_n comes
 * from rds_keep's synchroniser and is low from time zero while pd is high, so the RTL sees no edge on
 * it. The synchroniser only releases after two clocks, and rds_ctrl's registers reset on those.
 .model rds_ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model rds_ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
-.model rds_ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/rds_ctrl.vvp"] delay=100p)
+.model rds_ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/rds_ctrl.vvp"]
++ delay={ctrl_delay})
 .ends rds_ctrl

@@ -8,46 +8,27 @@ power-down and centres a common four-bit trim between the 7/15 and 8/15 taps whi
 
 ```
  vdd ──┬──────────────┬───────────────────────────────────────────┐
-       │ rds_divider  │ rds_bcmp x7 (taps 4 to 10)                │
+       │ divider      │ rds_bcmp x7 (taps 4 to 10)                │
  pd ──►│ 15 x rhigh   │  VDD/2 string with trim segments          │
        │ 14 x cmim    │  master ─► slave ─► buffer ───────────────┼──► qb[6:0]
        │ top switch   │  pd: string cut, inputs parked            │
-       └─ tap[4..10] ─┘                                           ▼
- clk ──► NAND2(clk, pdb) ──► rds_ctrl ── trim[3:0] ──► core   rds_encoder ──► therm[6:0], code[2:0],
- rst_n, cal_start, pd ──►    (RTL)   ──► ready, cal_ok ─────►  (kit cells)     droop, over, ready
-                        rds_top: core, encoder, controller, clock NAND2, kit input buffers
+       └─ tap[4..10] ─┘            rds_core (drawn)               │
+                                                                  ▼
+ clk ──► NAND2(clk, pdb) ─┬─► rds_ctrl ──────┐   rds_encoder (on vdd_sw) ──┐
+ rst_n, cal_start, pd     │   (on vdd_sw)    ▼                             ▼
+                          └─► rds_keep (always on): kept trim and cal_ok, power-up synchroniser,
+                              clamps ──► therm[6:0], code[2:0], droop, over, ready, cal_ok, trim[3:0]
+ pd ──► rds_header (thick-oxide PMOS and MOS decoupling) ──► vdd_sw
 ```
+
+rds_ctrl and rds_encoder sit on vdd_sw behind rds_header and lose their state in power-down. rds_keep stays
+on vdd and holds the trim and cal_ok in kit latches, so the pins trim[3:0] show the kept trim, also while a
+calibration runs. A cal_start pulse that begins and ends inside power-down is lost, and one still high at the
+release is served after the wake count.
 
 ## Results
 
-Every figure below comes from the schematic netlists with the kit's models, in one `signoff run signoff/rds.toml`
-on the second cut of the cell. The wake-up figures come from `signoff sim signoff/rds.toml wakeup --corner slow`
-on the same netlists. Rows at every corner give tt, slow, fast, sf and fs in that order.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| detect_delay, 1.2 V to 1.0 V step to droop flag | at most 10 ns | 2.42, 3.56, 1.69, 2.28, 2.59 ns | met |
-| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.28, 5.55, 2.03, 3.24, 3.30 ns | met |
-| min_droop, after calibration | at most 130 mV | 80.1, 78.1, 64.5, 80.1, 79.1 mV | met |
-| min_droop_mismatch, 30 samples at tt | at most 130 mV | 61.5 to 89.8 mV | met |
-| min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 82.0, 80.1, 79.1 mV | stretch |
-| min_droop_stretch | at most 100 mV | as min_droop | stretch, met |
-| flag_hold, fast | at least 100 ns | 298 ns | met |
-| ramp_no_flag | 0 flags | 0 at every corner | met |
-| active_current, tt | at most 60 uA | 41.8 uA | met |
-| pd_current, fast | at most 1 uA | 3.69 uA | open |
-| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | met |
-| wake_code, slow, 19.2 and 50 MHz | 0 errors | 0 | met |
-| function_typ, whole macro at tt | 0 errors | not yet measured to its end, see doc/design_notes.md | not yet seen |
-| function_corners | 0 errors | 0 at every corner | met |
-| calibration_accepted | 1 | 1 at every corner | met |
-| model_agreement, logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not built | open |
-
-The cell benches print what the budgets assume. The largest trim step is 10.6, 9.6, 11.5, 9.5 and 9.4 mV and
-the span of the 16 codes is 157, 142, 157, 142 and 137 mV. The VDD/2 node follows 0.496 to 0.509 of a
-200 mV fall 5 ns after it, and the slave couples 0.013 to 0.017 of a step onto its tap. Open items and their
-reasons are in signoff/pending, design failures in doc/design_notes.md and the review in
-doc/design_review.rst.
+Figures follow in the next commit, from the clean-clone CI run of this one.
 
 ## Running it
 
@@ -57,24 +38,32 @@ failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make macro` | Builds the netlists and runs the whole macro at the typical corner (wake, calibration through the co-simulated controller, droop and overshoot steps) |
-| `make test` | Builds everything from source, runs the directed controller test, `signoff run signoff/rds.toml`, prints signoff/pending and runs the project's own tests |
+| `make test` | Builds everything from source, runs the directed logic test and the project's own tests, then `signoff run` on signoff/rds.toml and signoff/rds_core.toml side by side, and prints signoff/pending |
+| `make macro` | Runs the whole macro at the typical corner (wake, calibration through the co-simulated controller, droop and overshoot steps) |
+| `make layout`, `make extracted` | Draws the core in Magic into build/layout and extracts it, with the resistor bodies merged |
+| `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
+| `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. On this 8-core machine a clean-clone run spends
-about 2 minutes building and testing the logic and about 17 minutes on every bench but two. The co-simulated
-macro and wakeup benches start last. The wakeup bench took 23.5 minutes of CPU time, and a copy of the macro
-bench cut at 20.5 us took 32, which puts the whole macro near 55, so a whole run takes about 75 to 80 minutes,
-over the 30 minutes that CI aims at.
+`.ci/run` installs what the tests need and calls `make test`.
+
+
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| xschem/ | Cell schematics and symbols (rds_bcmp, rds_divider), netlisted by xschem into build/ |
-| spice/ | rds_core, rds_top and the d_cosim wrapper of the controller |
-| rtl/ | rds_ctrl and rds_encoder in SystemVerilog |
-| benches/ | One ngspice deck for each row, the shared trim search and the core fixture |
-| scripts/ | Yosys synthesis and the conversion of its netlists to SPICE with the kit's port order |
-| signoff/ | The locked limits, the project's configuration and the open items |
-| tests/ | The directed controller test and the tests of the project's own scripts |
-| doc/ | The design review table and the design notes |
+| xschem/ | Schematics and symbols of rds_bcmp, rds_divider and rds_header, netlisted by xschem into build/ |
+| spice/ | rds_core, rds_top and the d_cosim wrappers of the logic |
+| rtl/ | rds_ctrl, rds_encoder and rds_keep in SystemVerilog |
+| layout/ | The Magic script of rds_core, the GDS clean-up and the extraction configuration |
+| benches/ | One ngspice deck for each row, the shared trim search and the core and macro fixtures |
+| scripts/ | Synthesis, the conversion of its netlists to SPICE, the merge of the extracted resistor bodies and the layout plot |
+| signoff/ | The locked limits, the two configurations and the open items |
+| sweeps/ | The configurations of the crossings and of the mismatch record |
+| mk/ | The make rules of the logic, layout, extraction and sweeps |
+| tests/ | The directed logic test, the planted faults and the tests of the project's own scripts |
+| doc/ | The design review table, the design notes and the layout plot |
+
+![rds_core layout](doc/rds_core_layout.png)
+
+doc/rds_core_layout.png is made by scripts/layout_png.py from build/layout/rds_core.gds.

@@ -93,8 +93,12 @@ that gave them.
   in it. The trip and level benches (droop_min, code_levels) use a lighter fixture with the same load on the
   cell outputs (the encoder and one clamp input each) on vdd. code_levels at first bisected each cell with
   transients of its own and had not finished after 30 minutes. It now runs one transient of 49 trials of 20 ns,
-  each 500 ns apart, seven for each cell at 0.7 to 1.3 times its divider-ratio level. With the trim static,
-  the bisection transients of droop_min go back to the default charge tolerance, which halved their time.
+  each 500 ns apart, seven for each cell at 0.7 to 1.3 times its divider-ratio level.
+- **Default charge tolerance in the bisection.** With the trim static, the bisection transients of droop_min
+  first ran at ngspice's default charge tolerance, which halved their time. In a 30-draw mismatch run at tt
+  (`signoff sim signoff/rds.toml droop_min --corner tt`), 4 of the 30 draws stopped with 'timestep too
+  small' in a bisection trial (draw 21 at 84 ns after the step), so the row had no value. The trials are
+  back at 1e-16.
 - **Trim search step.** The shared trim search stepped the code every 700 ns. It now steps every 350 ns, a
   little longer than the controller's dwell of 16 clocks at 50 MHz, which halves the longest transient of
   every core bench.
@@ -161,6 +165,70 @@ the second cut it gave 3.28 ns at tt, 5.55 ns at slow, 2.03 ns at fast, 3.24 ns 
 the case is kept as the row detect_delay_low at 10 ns. With the first cut of the cell, a private run of the
 same step gave 4.57 ns at tt and 6.69 ns at slow.
 
+## Crossings
+
+`make crossings` runs the shortest bench of the cell, the core and the row once at each crossing of the
+specification's ranges that the five corners leave out, through sweeps/crossings.toml on the extracted core.
+Each run is one `signoff sim` with its log in build/crossings. Delays are to the droop flag after the trim
+search. No block stopped working and no row was missed there, so no case became a row of its own.
+
+| Run | Bench | Corner | Figures |
+|---|---|---|---|
+| low_slow | droop_low | slow, -20 C, 1.08 V to 0.9 V | detect_delay_low 5.97 ns |
+| low_sf | droop_low | sf, -20 C, 1.08 V to 0.9 V | detect_delay_low 3.39 ns |
+| low_fast | droop_low | fast, 105 C, 1.08 V to 0.9 V | detect_delay_low 2.02 ns |
+| low_ss_bcs | droop_low | ss devices, bcs passives, 105 C | detect_delay_low 4.50 ns |
+| step_fast_low | droop_step | fast, 105 C, 1.08 V | detect_delay 1.93 ns, flag_hold 343 ns |
+| step_fs | droop_step | fs, 105 C, 1.08 V | detect_delay 2.63 ns, flag_hold 394 ns |
+| step_ff_wcs | droop_step | ff devices, wcs passives, 1.32 V, -20 C | detect_delay 1.78 ns, flag_hold 674 ns |
+| step_ss_bcs | droop_step | ss devices, bcs passives, 1.08 V, 105 C | detect_delay 3.28 ns, flag_hold 284 ns |
+| sweep_fast_low | trim_sweep | fast, 1.08 V | step 9.34 mV, span 133.8 mV, dwell residual 0.001 mV |
+| sweep_ff_wcs | trim_sweep | ff devices, wcs passives | step 11.76 mV, span 173.7 mV, dwell residual 0.309 mV |
+| sweep_ss_bcs | trim_sweep | ss devices, bcs passives | step 9.29 mV, span 136.3 mV, dwell residual 0.001 mV |
+| track_fast_low | bcmp_track | fast, 1.08 V | node 0.508, threshold share 0.564 |
+| track_fs | bcmp_track | fs | node 0.500, threshold share 0.565 |
+| track_ff_wcs | bcmp_track | ff devices, wcs passives | node 0.509, threshold share 0.517 |
+| track_ss_bcs | bcmp_track | ss devices, bcs passives | node 0.502, threshold share 0.577 |
+| track_sf_hot | bcmp_track | sf, 105 C, codes 1 and 14 | node 0.505 to 0.516, threshold share 0.564 to 0.571 |
+| track_fs_cold | bcmp_track | fs, -20 C, codes 1 and 14 | node 0.487 to 0.508, threshold share 0.470 to 0.539 |
+
+The node and share columns are the 5 ns figures of a -200 mV step. The dwell residual at ff_wcs, 0.31 mV
+against the 0.5 mV row, is the closest that any crossing came to a limit. The logic blocks' power_up bench
+was not run at the crossings.
+
+The first pass of the trim sweep at the fast crossings stopped on a residual of a few uV, which the tool
+would not read as mV. The sweep's two residuals are now marked as printed in mV.
+
+## Mismatch record
+
+`make mismatch` runs 100 draws of trim_sweep at tt, code 8 alone and without the settling check. Its run in
+build/mismatch gave a threshold sigma of 3.52 mV (population 3.50 mV), a mean of -3.08 mV and a range of
+-12.0 to +6.0 mV, against the 4.5 mV of the design review. An earlier 100-draw run also asked for the largest
+trim step of each draw, which made every draw sweep all 16 codes. That row is gone, so the record takes
+about a tenth of the time.
+
+## Drawn core
+
+- **Floating resistor bodies.** Magic gives each rhigh body a node of its own, 188 in all, which signoff ties
+  off through 1e15 ohm. Every core bench then ran about 4.5 times slower per iteration. The body already
+  carries its well capacitance in the kit's rhigh model, so scripts/merge_resistor_bodies.py joins each
+  floating node to the rail that it couples to most and drops the duplicated capacitance (1098 of 2661 fF).
+  `make extracted` writes the merged netlist that rds.toml simulates.
+- **Integer halving in Tcl.** Tcl's expr divides integers to an integer, so coordinates halved with `/ 2`
+  came out off by half a unit. The script halves in floating point.
+- **First DRC runs.** The kit deck found M3.b notches and M2.d minimum-area errors in the first drawings of
+  the straps, which the script now draws wide enough.
+- **Wiring faults found by LVS.** Straps of two nets crossing on one metal, a capacitor bottom plate left
+  open and port labels that did not reach the top cell each showed up as LVS mismatches, and each was
+  redrawn.
+- **Parasitic capacitors in LVS.** The schematic's estimated wire loads (cparasitic) have no device in the
+  layout. The LVS schematic leaves them out, and the extracted netlist brings the real wiring.
+- **Slow slave output.** In the first layout the slave output so took a long path, and core_step on the
+  extracted core gave about 7 ns at slow. so now runs as one strap down the slave's drains (0.93 fF), and the
+  extracted core gives 2.12 ns at tt and 3.22 ns at slow, against 1.84 and 2.73 ns on the schematic.
+- **Magic command names.** A procedure of the layout script with the name of a Magic command replaced that
+  command for the rest of the script, so the script's procedures have names that Magic does not use.
+
 ## Benches
 
 - **Reset at time zero in co-simulation.** In the first wakeup run at slow the code read 4 with the droop flag
@@ -169,11 +237,16 @@ same step gave 4.57 ns at tt and 6.69 ns at slow.
   trim came out as code 0, whose threshold lies below tap 7 at slow. The whole-macro benches now start with
   rst_n high and pull it low at 10 ns, which gives the RTL its reset edge. The synthesised controller resets
   on the level and needs no such start.
-- **Whole-macro run time.** The macro bench with a 1 ns step ceiling passed the 30 minutes that a bench may take
-  while the rest of the configuration shared the cores. A 4 ns ceiling did not help, since the step is set by
-  the clock edges and the bridges far below it, and that run stopped with 'timestep too small' at 8.6 us,
-  where all four trim bits flip from code 7 to 8. The charge tolerance of 1e-16 that clears this in the core
-  benches made the co-simulated benches more than twice as slow (wakeup at slow took over 55 CPU minutes
-  against 23.5), which does not fit in CI. The macro and wakeup benches therefore keep the 1 ns ceiling and the
-  default tolerance, and the macro bench may take 100 minutes. This stays open until the co-simulated
-  benches are made faster.
+- **Whole-macro run time.** The macro bench at gear and reltol 1e-4 with a 1 ns step ceiling ran about 93
+  minutes at review. We tried three ways to make it cheaper, each on a copy of the deck at tt in its own run
+  folder under build/cuts, four runs sharing the cores. (1) Trap at reltol 1e-3: 2 us of the wake took 185 s,
+  but the whole run stopped with 'timestep too small' at 5.43 us in the trim sweep, and with a charge
+  tolerance of 1e-15 at 0.59 us. (2) Gear at reltol 1e-3: the controller's d_cosim reported a time reversal
+  as vdd_sw powered up. A controller delay of 1 ns, longer than the step ceiling, cleared that, but the run
+  stopped at 9.0 us. A 2 or 5 ns ceiling stopped at 0.78 us in every method. (3) rds_keep co-simulated as RTL
+  saved about a quarter of the time on 2 us, but ngspice-45 runs one Icarus simulation per process, and the
+  second d_cosim instance got no ports. Gear at reltol 1e-3 with a charge tolerance of 1e-15 and the 1 ns
+  controller delay ran the whole sequence (run cut_v6) in 71.5 CPU minutes, against 79 minutes at the old
+  settings (run cut_v4). Both failed only their last check, which sat at the very end of the run, so the run
+  now goes on 20 ns past it. The macro bench stays near 70 CPU minutes against the 25 that the plan sets,
+  and it is listed in signoff/pending.
