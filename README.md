@@ -28,7 +28,34 @@ release is served after the wake count.
 
 ## Results
 
-Figures follow in the next commit, from the clean-clone CI run of this one.
+The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
+resistor bodies merged) with the synthesised encoder and rds_keep at transistor level and, in the whole-macro
+benches, the co-simulated controller. The cell benches (bcmp_track, trim_sweep) simulate the schematic cell
+alone. The figures below come from single `signoff sim` runs of this issue's benches, named in the last
+column, at the typical corner unless the row says otherwise. The clean-clone CI run gives every row at every
+corner, and its log prints them.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12 ns (tt), extracted | `signoff sim signoff/rds_core.toml core_step --corner tt` |
+| detect_delay | at most 10 ns | 2.48 ns, extracted | droop_step at tt |
+| min_droop, after calibration | at most 130 mV | 80.1 mV, extracted | droop_min at tt |
+| calibration_accepted | 1 | 1 | droop_min at tt |
+| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.134, inputs 0.051, header 0.001) | pd_current at fast, with its split run |
+| power_up, slow and fast | 0 errors | 0 and 0 | power_up at slow and fast |
+| power_up_charge, slow | at most 20 ns | 14.8 ns | power_up at slow |
+| power_up_dip, slow and fast | at most 10 mV | 0.79 and 2.22 mV | power_up at slow and fast |
+| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | wakeup at slow |
+| wake_code, slow | 0 errors | 0 | wakeup at slow |
+| function_typ, whole macro | 0 errors | trim 8, cal_ok high, ready 3.24 us after pd fell, every check but the last one right | run cut_v6, a copy of the macro deck (doc/design_notes.md, Benches) |
+| code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | code_levels at tt |
+| code levels, overshoot | printed | 92, 252 and 420 mV, extracted | code_levels at tt |
+| threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
+
+In run cut_v6 the last check of function_typ sat at the very end of the transient, where the measure found
+nothing. The deck now runs 20 ns past it, and its first whole run is the clean-clone CI run. The crossings
+are in doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and
+they stand in signoff/pending with the other open items.
 
 ## Running it
 
@@ -44,8 +71,9 @@ failed is on the list of open items in signoff/pending.
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`.
-
+`.ci/run` installs what the tests need and calls `make test`. The macro bench alone takes about 70 CPU
+minutes (run cut_v6), so a whole CI run takes well over the 30 minutes that it aims at. This is listed in
+signoff/pending.
 
 
 ## Files
