@@ -119,7 +119,7 @@ are on the pending list with the reason.
        master-output capacitors are split 3:1 toward vdd, so the master output follows about its DC slope of 0.7
        at once, and the threshold follows 0.52 to 0.57 of a fast step where it followed 0.57 to 0.59. The
        code_levels bench prints the droop and overshoot at which each cell flips.
-     - bcmp_track share rows at every corner and at the crossings, code_level rows, core_step share after extraction
+     - bcmp_track share rows at every corner and at the crossings, code_level rows
    * - D3
      - The threshold sigma came from 20 draws, whose upper bound passes the 4.5 mV budget line.
      - minor

@@ -37,7 +37,7 @@ corner, and its log prints them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12 ns (tt), extracted | `signoff sim signoff/rds_core.toml core_step --corner tt` |
+| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns (tt, slow, fast, sf, fs), extracted | `signoff run signoff/rds_core.toml`, SIGNOFF PASS |
 | detect_delay | at most 10 ns | 2.48 ns, extracted | droop_step at tt |
 | min_droop, after calibration | at most 130 mV | 80.1 mV, extracted | droop_min at tt |
 | calibration_accepted | 1 | 1 | droop_min at tt |

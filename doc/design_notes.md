@@ -226,6 +226,12 @@ about a tenth of the time.
 - **Slow slave output.** In the first layout the slave output so took a long path, and core_step on the
   extracted core gave about 7 ns at slow. so now runs as one strap down the slave's drains (0.93 fF), and the
   extracted core gives 2.12 ns at tt and 3.22 ns at slow, against 1.84 and 2.73 ns on the schematic.
+- **Core bench on more than the core.** core_step first ran in the core fixture, with the header on the
+  encoder's rail, and carried a schematic copy of the cell for the frozen threshold. The first clean-clone
+  run of signoff/rds_core.toml therefore judged core_delay as met on the schematic only, since those two
+  cells have no layout. core_step now loads the core as the level benches do, with the encoder and clamp
+  inputs on vdd, and reads the VDD/2 node and master output of the cell on tap 7 in the extracted core. The
+  frozen threshold share stays with bcmp_track on the cell.
 - **Magic command names.** A procedure of the layout script with the name of a Magic command replaced that
   command for the rest of the script, so the script's procedures have names that Magic does not use.
 
