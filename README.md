@@ -31,22 +31,28 @@ release is served after the wake count.
 The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
 resistor bodies merged) with the synthesised encoder and rds_keep at transistor level and, in the whole-macro
 benches, the co-simulated controller. The cell benches (bcmp_track, trim_sweep) simulate the schematic cell
-alone. The figures below come from single `signoff sim` runs of this issue's benches, named in the last
-column, at the typical corner unless the row says otherwise. The clean-clone CI run gives every row at every
-corner, and its log prints them.
+alone. The figures below come from the runs named in the last column. "Clean-clone CI run of b644bfa" means
+the bench logs of `.ci/run` on a fresh clone of that commit, read while its remaining benches still ran, so
+that run's verdict is not part of them. Rows at every corner give tt, slow, fast, sf and fs in that order,
+and the others are at tt unless the row says otherwise.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns (tt, slow, fast, sf, fs), extracted | `signoff run signoff/rds_core.toml`, SIGNOFF PASS |
-| detect_delay | at most 10 ns | 2.48 ns, extracted | droop_step at tt |
-| min_droop, after calibration | at most 130 mV | 80.1 mV, extracted | droop_min at tt |
+| detect_delay | at most 10 ns | 2.48, 3.72, 1.66, 2.36, 2.63 ns, extracted | clean-clone CI run of b644bfa |
+| flag_hold, fast | at least 100 ns | 309 ns, extracted | clean-clone CI run of b644bfa |
+| min_droop, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV, extracted | clean-clone CI run of b644bfa |
+| min_droop_mismatch, 30 draws at tt | at most 130 mV | 63.5 to 89.8 mV over the draws and corners | clean-clone CI run of b644bfa |
+| min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | clean-clone CI run of b644bfa |
+| ramp_no_flag | 0 flags | 0 at tt, slow and fast | clean-clone CI run of b644bfa |
+| active_current, tt | at most 60 uA | 41.4 uA | clean-clone CI run of b644bfa |
 | calibration_accepted | 1 | 1 | droop_min at tt |
 | pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.134, inputs 0.051, header 0.001) | pd_current at fast, with its split run |
 | power_up, slow and fast | 0 errors | 0 and 0 | power_up at slow and fast |
 | power_up_charge, slow | at most 20 ns | 14.8 ns | power_up at slow |
 | power_up_dip, slow and fast | at most 10 mV | 0.79 and 2.22 mV | power_up at slow and fast |
-| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | wakeup at slow |
-| wake_code, slow | 0 errors | 0 | wakeup at slow |
+| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | clean-clone CI run of b644bfa |
+| wake_code, slow | 0 errors | 0 | clean-clone CI run of b644bfa |
 | function_typ, whole macro | 0 errors | trim 8, cal_ok high, ready 3.24 us after pd fell, every check but the last one right | run cut_v6, a copy of the macro deck (doc/design_notes.md, Benches) |
 | code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | code_levels at tt |
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | code_levels at tt |
