@@ -47,7 +47,9 @@ and the others are at tt unless the row says otherwise.
 | ramp_no_flag | 0 flags | 0 at tt, slow and fast | clean-clone CI run of b644bfa |
 | active_current, tt | at most 60 uA | 41.4 uA | clean-clone CI run of b644bfa |
 | calibration_accepted | 1 | 1 | droop_min at tt |
-| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.134, inputs 0.051, header 0.001) | pd_current at fast, with its split run |
+| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.97, 2.02, 3.39, 3.39 ns, extracted | clean-clone CI run of b644bfa |
+| function_corners | 0 errors | 0 at every corner | clean-clone CI run of b644bfa |
+| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.134, inputs 0.051, header 0.001) | clean-clone CI run of b644bfa, the split from an earlier run of the split deck |
 | power_up, slow and fast | 0 errors | 0 and 0 | power_up at slow and fast |
 | power_up_charge, slow | at most 20 ns | 14.8 ns | power_up at slow |
 | power_up_dip, slow and fast | at most 10 mV | 0.79 and 2.22 mV | power_up at slow and fast |
