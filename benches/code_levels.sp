@@ -21,6 +21,8 @@ save vdd qb0 qb1 qb2 qb3 qb4 qb5 qb6
 
 alterparam trials_at = 100n
 reset
+* The trim is static here, so the default charge tolerance serves and halves the run time.
+option chgtol=1e-14
 tran 10n 24.6u
 
 * first trial of each cell that flips it, read 20 ns from the trial's start

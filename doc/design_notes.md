@@ -98,8 +98,10 @@ that gave them.
   first ran at ngspice's default charge tolerance, which halved their time. In a 30-draw mismatch run at tt
   (`signoff sim signoff/rds.toml droop_min --corner tt`), 4 of the 30 draws stopped with 'timestep too
   small' in a bisection trial (draw 21 at 84 ns after the step), so the row had no value. The trials are
-  back at 1e-16. code_levels, which had the same setting, stopped the same way at slow in the clean-clone
-  run of b644bfa (23.6 us into its transient), and it is back at 1e-16 too.
+  back at 1e-16. code_levels, which has the same setting, stopped the same way at slow in the clean-clone
+  run of b644bfa, 23.6 us into its one transient. At 1e-16 it stopped at the same time
+  (`signoff sim signoff/rds.toml code_levels --corner slow`), so it stays at the default and its slow rows
+  are listed in signoff/pending.
 - **Trim search step.** The shared trim search stepped the code every 700 ns. It now steps every 350 ns, a
   little longer than the controller's dwell of 16 clocks at 50 MHz, which halves the longest transient of
   every core bench.
