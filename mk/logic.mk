@@ -78,11 +78,9 @@ synth: $(SYNTH_NETLISTS)
 	done
 
 # d_cosim model of the controller
-
 $(BUILD)/cosim/rds_ctrl.vvp: rtl/rds_ctrl.sv
 	$(call need_tool,iverilog)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s rds_ctrl -o $@ $^
 
 cosim: $(BUILD)/cosim/rds_ctrl.vvp
-
