@@ -1,9 +1,7 @@
-* Whole macro with its co-simulated controller: wake, calibrate, droop and overshoot steps
+* Whole macro with its logic co-simulated as RTL: wake, calibrate, droop and overshoot steps
 
 .include $ROOT/spice/rds_core.spice
-.include $ROOT/build/synth/rds_encoder.spice
-.include $ROOT/build/synth/rds_keep.spice
-.include $ROOT/spice/rds_ctrl_cosim.spice
+.include $ROOT/spice/rds_logic_cosim.spice
 .include $ROOT/spice/rds_top.spice
 .include $ROOT/benches/top_fixture.inc
 
@@ -23,15 +21,15 @@ Vpd pd_src 0 PWL(0 {vdd} 200n {vdd} 200.2n 0)
 Vcal cal_src 0 PWL(0 0 3.7u 0 3.7002u {vdd} 3.9u {vdd} 3.9002u 0)
 
 * ngspice's own tolerance, since the checks read codes and edges. Trap stops with 'timestep too small'
-* during the trim sweep, and gear only runs through with the charge tolerance at 1e-15 and a controller
-* delay of 1 ns, longer than the step ceiling.
-.option reltol=1e-3 method=gear chgtol=1e-15
+* during the trim sweep. Gear runs through with a logic delay of 1 ns, longer than the step ceiling.
+.option reltol=1e-3 method=gear
 .param ctrl_delay=1n
 
 .control
 save vdd code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3
-* A 2 or 5 ns step ceiling stops with 'timestep too small' at 0.78 us, so the ceiling stays at 1 ns. The
-* run goes on 20 ns past the last check, which a measure at the very end would miss.
+* A 2 or 5 ns step ceiling stopped with 'timestep too small' at 0.78 us with the logic at transistor
+* level, so the ceiling stays at 1 ns. The run goes on 20 ns past the last check, which a measure at the
+* very end would miss.
 tran 1n 19.72u
 let half = 0.5*v(vdd)
 

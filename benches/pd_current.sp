@@ -4,6 +4,7 @@
 .include $ROOT/build/synth/rds_encoder.spice
 .include $ROOT/build/synth/rds_keep.spice
 .include $ROOT/build/synth/rds_ctrl.spice
+.include $ROOT/spice/rds_logic.spice
 .include $ROOT/spice/rds_top.spice
 
 * split=1 runs the same blocks, each on its own supply, for each one's share of the current
@@ -43,18 +44,10 @@ Xinv_pd pdb_i pd_i vinputs 0 sg13g2_inv_1
 Xclk_gate clk_ctrl clk pdb_i vinputs 0 sg13g2_nand2_1
 Xheader vheader 0 pd_i vdd_sw rds_header
 Xcore vcore 0 pd_i core_trim0 core_trim1 core_trim2 core_trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
-Xkeep clk_ctrl rst_n_i pdb_i qb0 qb1 qb2 qb3 qb4 qb5 qb6 bank0_load bank1_load
-+ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
-+ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n code_n0 code_n1 code_n2 droop_n over_n
-+ awake select trim0 trim1 trim2 trim3 core_trim0 core_trim1 core_trim2 core_trim3
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready cal_ok
-+ vkeep 0 rds_keep
-Xbuf_release ctrl_rst_n awake vdd_sw 0 sg13g2_buf_2
-Xctrl clk_ctrl ctrl_rst_n cal_start_i qb3 qb4 trim0 trim1 trim2 trim3 select
-+ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n bank0_load bank1_load
-+ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
-+ vdd_sw 0 rds_ctrl
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready code_n0 code_n1 code_n2 droop_n over_n vdd_sw 0 rds_encoder
+* rds_keep on vkeep, rds_ctrl and rds_encoder on vdd_sw behind the header
+Xlogic clk_ctrl rst_n_i pdb_i cal_start_i qb0 qb1 qb2 qb3 qb4 qb5 qb6
++ core_trim0 core_trim1 core_trim2 core_trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3 vkeep vdd_sw 0 rds_logic
 .ic v(vdd_sw)=0
 Ctherm0 therm0 0 10f
 Ctherm1 therm1 0 10f

@@ -4,6 +4,7 @@
 .include $ROOT/build/synth/rds_encoder.spice
 .include $ROOT/build/synth/rds_keep.spice
 .include $ROOT/build/synth/rds_ctrl.spice
+.include $ROOT/spice/rds_logic.spice
 .include $ROOT/spice/rds_top.spice
 .include $ROOT/benches/top_fixture.inc
 
@@ -30,65 +31,69 @@ Vcal cal_src 0 0
 .ic v(xtop.vdd_sw)={on}
 
 * kept state: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted)
-.ic v(xtop.xkeep.xbank_0__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_0__bank0_latch.qint_b)=0
-.ic v(xtop.xkeep.xbank_1__bank0_latch.qint)=0 v(xtop.xkeep.xbank_1__bank0_latch.qint_b)={vdd}
-.ic v(xtop.xkeep.xbank_2__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_2__bank0_latch.qint_b)=0
-.ic v(xtop.xkeep.xbank_3__bank0_latch.qint)={vdd} v(xtop.xkeep.xbank_3__bank0_latch.qint_b)=0
-.ic v(xtop.xkeep.xbank_0__bank1_latch.qint)={vdd} v(xtop.xkeep.xbank_0__bank1_latch.qint_b)=0
-.ic v(xtop.xkeep.xbank_1__bank1_latch.qint)={vdd} v(xtop.xkeep.xbank_1__bank1_latch.qint_b)=0
-.ic v(xtop.xkeep.xbank_2__bank1_latch.qint)=0 v(xtop.xkeep.xbank_2__bank1_latch.qint_b)={vdd}
-.ic v(xtop.xkeep.xbank_3__bank1_latch.qint)=0 v(xtop.xkeep.xbank_3__bank1_latch.qint_b)={vdd}
-.ic v(xtop.xkeep.xselect_latch.qint)={vdd} v(xtop.xkeep.xselect_latch.qint_b)=0
-.ic v(xtop.xkeep.xcal_ok_latch.qint)={vdd} v(xtop.xkeep.xcal_ok_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_0__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_0__bank0_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_1__bank0_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_1__bank0_latch.qint_b)={vdd}
+.ic v(xtop.xlogic.xkeep.xbank_2__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_2__bank0_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_3__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_3__bank0_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_0__bank1_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_0__bank1_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_1__bank1_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_1__bank1_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xbank_2__bank1_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_2__bank1_latch.qint_b)={vdd}
+.ic v(xtop.xlogic.xkeep.xbank_3__bank1_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_3__bank1_latch.qint_b)={vdd}
+.ic v(xtop.xlogic.xkeep.xselect_latch.qint)={vdd} v(xtop.xlogic.xkeep.xselect_latch.qint_b)=0
+.ic v(xtop.xlogic.xkeep.xcal_ok_latch.qint)={vdd} v(xtop.xlogic.xkeep.xcal_ok_latch.qint_b)=0
 
 * release synchroniser at 00, clock high while pd is high
-.ic v(xtop.xkeep.sync_0)=0 v(xtop.xkeep.xsync_0_reg.net5)=0 v(xtop.xkeep.xsync_0_reg.net4)=0
-+ v(xtop.xkeep.xsync_0_reg.net1)={vdd} v(xtop.xkeep.xsync_0_reg.net2)={vdd}
-+ v(xtop.xkeep.xsync_0_reg.net6)={vdd}
-.ic v(xtop.awake)=0 v(xtop.xkeep.xawake_reg.net5)=0 v(xtop.xkeep.xawake_reg.net4)=0
-+ v(xtop.xkeep.xawake_reg.net1)={vdd} v(xtop.xkeep.xawake_reg.net2)={vdd}
-+ v(xtop.xkeep.xawake_reg.net6)={vdd}
+.ic v(xtop.xlogic.xkeep.sync_0)=0 v(xtop.xlogic.xkeep.xsync_0_reg.net5)=0 v(xtop.xlogic.xkeep.xsync_0_reg.net4)=0
++ v(xtop.xlogic.xkeep.xsync_0_reg.net1)={vdd} v(xtop.xlogic.xkeep.xsync_0_reg.net2)={vdd}
++ v(xtop.xlogic.xkeep.xsync_0_reg.net6)={vdd}
+.ic v(xtop.xlogic.awake)=0 v(xtop.xlogic.xkeep.xawake_reg.net5)=0 v(xtop.xlogic.xkeep.xawake_reg.net4)=0
++ v(xtop.xlogic.xkeep.xawake_reg.net1)={vdd} v(xtop.xlogic.xkeep.xawake_reg.net2)={vdd}
++ v(xtop.xlogic.xkeep.xawake_reg.net6)={vdd}
 
 * Switched flops, all at 0 V in the unpowered case. We hold the clock gate latch open, so that
 * gclk is high with the NAND2 output and the masters hold the forced values too.
-.ic v(xtop.xctrl.gate_latched)={on} v(xtop.xctrl.xgate_latched_reg.qint)={on}
-+ v(xtop.xctrl.xgate_latched_reg.qint_b)=0
-.ic v(xtop.xctrl.state_3)={on*state3} v(xtop.xctrl.xstate_3_reg.net5)={on*state3}
-+ v(xtop.xctrl.xstate_3_reg.net4)={on*state3} v(xtop.xctrl.xstate_3_reg.net1)={on*(1-state3)}
-+ v(xtop.xctrl.xstate_3_reg.net2)={on*(1-state3)} v(xtop.xctrl.xstate_3_reg.net6)={on*(1-state3)}
-.ic v(xtop.xctrl.state_2)={on*state2} v(xtop.xctrl.xstate_2_reg.net5)={on*state2}
-+ v(xtop.xctrl.xstate_2_reg.net4)={on*state2} v(xtop.xctrl.xstate_2_reg.net1)={on*(1-state2)}
-+ v(xtop.xctrl.xstate_2_reg.net2)={on*(1-state2)} v(xtop.xctrl.xstate_2_reg.net6)={on*(1-state2)}
-.ic v(xtop.xctrl.state_1)={on*state1} v(xtop.xctrl.xstate_1_reg.net5)={on*state1}
-+ v(xtop.xctrl.xstate_1_reg.net4)={on*state1} v(xtop.xctrl.xstate_1_reg.net1)={on*(1-state1)}
-+ v(xtop.xctrl.xstate_1_reg.net2)={on*(1-state1)} v(xtop.xctrl.xstate_1_reg.net6)={on*(1-state1)}
-.ic v(xtop.xctrl.state_0)={on*state0} v(xtop.xctrl.xstate_0_reg.net5)={on*state0}
-+ v(xtop.xctrl.xstate_0_reg.net4)={on*state0} v(xtop.xctrl.xstate_0_reg.net1)={on*(1-state0)}
-+ v(xtop.xctrl.xstate_0_reg.net2)={on*(1-state0)} v(xtop.xctrl.xstate_0_reg.net6)={on*(1-state0)}
-.ic v(xtop.xctrl.count_3)={on*count3} v(xtop.xctrl.xcount_3_reg.net5)={on*count3}
-+ v(xtop.xctrl.xcount_3_reg.net4)={on*count3} v(xtop.xctrl.xcount_3_reg.net1)={on*(1-count3)}
-+ v(xtop.xctrl.xcount_3_reg.net2)={on*(1-count3)} v(xtop.xctrl.xcount_3_reg.net6)={on*(1-count3)}
-.ic v(xtop.xctrl.count_2)={on*count2} v(xtop.xctrl.xcount_2_reg.net5)={on*count2}
-+ v(xtop.xctrl.xcount_2_reg.net4)={on*count2} v(xtop.xctrl.xcount_2_reg.net1)={on*(1-count2)}
-+ v(xtop.xctrl.xcount_2_reg.net2)={on*(1-count2)} v(xtop.xctrl.xcount_2_reg.net6)={on*(1-count2)}
-.ic v(xtop.xctrl.count_1)={on*count1} v(xtop.xctrl.xcount_1_reg.net5)={on*count1}
-+ v(xtop.xctrl.xcount_1_reg.net4)={on*count1} v(xtop.xctrl.xcount_1_reg.net1)={on*(1-count1)}
-+ v(xtop.xctrl.xcount_1_reg.net2)={on*(1-count1)} v(xtop.xctrl.xcount_1_reg.net6)={on*(1-count1)}
-.ic v(xtop.xctrl.count_0)={on*count0} v(xtop.xctrl.xcount_0_reg.net5)={on*count0}
-+ v(xtop.xctrl.xcount_0_reg.net4)={on*count0} v(xtop.xctrl.xcount_0_reg.net1)={on*(1-count0)}
-+ v(xtop.xctrl.xcount_0_reg.net2)={on*(1-count0)} v(xtop.xctrl.xcount_0_reg.net6)={on*(1-count0)}
-.ic v(xtop.xctrl.valid)={on*valid} v(xtop.xctrl.xvalid_reg.net5)={on*valid}
-+ v(xtop.xctrl.xvalid_reg.net4)={on*valid} v(xtop.xctrl.xvalid_reg.net1)={on*(1-valid)}
-+ v(xtop.xctrl.xvalid_reg.net2)={on*(1-valid)} v(xtop.xctrl.xvalid_reg.net6)={on*(1-valid)}
-.ic v(xtop.xctrl.ready)={on*ready_bit} v(xtop.xctrl.xready_reg.net5)={on*ready_bit}
-+ v(xtop.xctrl.xready_reg.net4)={on*ready_bit} v(xtop.xctrl.xready_reg.net1)={on*(1-ready_bit)}
-+ v(xtop.xctrl.xready_reg.net2)={on*(1-ready_bit)} v(xtop.xctrl.xready_reg.net6)={on*(1-ready_bit)}
+.ic v(xtop.xlogic.xctrl.gate_latched)={on} v(xtop.xlogic.xctrl.xgate_latched_reg.qint)={on}
++ v(xtop.xlogic.xctrl.xgate_latched_reg.qint_b)=0
+.ic v(xtop.xlogic.xctrl.state_3)={on*state3} v(xtop.xlogic.xctrl.xstate_3_reg.net5)={on*state3}
++ v(xtop.xlogic.xctrl.xstate_3_reg.net4)={on*state3} v(xtop.xlogic.xctrl.xstate_3_reg.net1)={on*(1-state3)}
++ v(xtop.xlogic.xctrl.xstate_3_reg.net2)={on*(1-state3)} v(xtop.xlogic.xctrl.xstate_3_reg.net6)={on*(1-state3)}
+.ic v(xtop.xlogic.xctrl.state_2)={on*state2} v(xtop.xlogic.xctrl.xstate_2_reg.net5)={on*state2}
++ v(xtop.xlogic.xctrl.xstate_2_reg.net4)={on*state2} v(xtop.xlogic.xctrl.xstate_2_reg.net1)={on*(1-state2)}
++ v(xtop.xlogic.xctrl.xstate_2_reg.net2)={on*(1-state2)} v(xtop.xlogic.xctrl.xstate_2_reg.net6)={on*(1-state2)}
+.ic v(xtop.xlogic.xctrl.state_1)={on*state1} v(xtop.xlogic.xctrl.xstate_1_reg.net5)={on*state1}
++ v(xtop.xlogic.xctrl.xstate_1_reg.net4)={on*state1} v(xtop.xlogic.xctrl.xstate_1_reg.net1)={on*(1-state1)}
++ v(xtop.xlogic.xctrl.xstate_1_reg.net2)={on*(1-state1)} v(xtop.xlogic.xctrl.xstate_1_reg.net6)={on*(1-state1)}
+.ic v(xtop.xlogic.xctrl.state_0)={on*state0} v(xtop.xlogic.xctrl.xstate_0_reg.net5)={on*state0}
++ v(xtop.xlogic.xctrl.xstate_0_reg.net4)={on*state0} v(xtop.xlogic.xctrl.xstate_0_reg.net1)={on*(1-state0)}
++ v(xtop.xlogic.xctrl.xstate_0_reg.net2)={on*(1-state0)} v(xtop.xlogic.xctrl.xstate_0_reg.net6)={on*(1-state0)}
+.ic v(xtop.xlogic.xctrl.count_3)={on*count3} v(xtop.xlogic.xctrl.xcount_3_reg.net5)={on*count3}
++ v(xtop.xlogic.xctrl.xcount_3_reg.net4)={on*count3} v(xtop.xlogic.xctrl.xcount_3_reg.net1)={on*(1-count3)}
++ v(xtop.xlogic.xctrl.xcount_3_reg.net2)={on*(1-count3)} v(xtop.xlogic.xctrl.xcount_3_reg.net6)={on*(1-count3)}
+.ic v(xtop.xlogic.xctrl.count_2)={on*count2} v(xtop.xlogic.xctrl.xcount_2_reg.net5)={on*count2}
++ v(xtop.xlogic.xctrl.xcount_2_reg.net4)={on*count2} v(xtop.xlogic.xctrl.xcount_2_reg.net1)={on*(1-count2)}
++ v(xtop.xlogic.xctrl.xcount_2_reg.net2)={on*(1-count2)} v(xtop.xlogic.xctrl.xcount_2_reg.net6)={on*(1-count2)}
+.ic v(xtop.xlogic.xctrl.count_1)={on*count1} v(xtop.xlogic.xctrl.xcount_1_reg.net5)={on*count1}
++ v(xtop.xlogic.xctrl.xcount_1_reg.net4)={on*count1} v(xtop.xlogic.xctrl.xcount_1_reg.net1)={on*(1-count1)}
++ v(xtop.xlogic.xctrl.xcount_1_reg.net2)={on*(1-count1)} v(xtop.xlogic.xctrl.xcount_1_reg.net6)={on*(1-count1)}
+.ic v(xtop.xlogic.xctrl.count_0)={on*count0} v(xtop.xlogic.xctrl.xcount_0_reg.net5)={on*count0}
++ v(xtop.xlogic.xctrl.xcount_0_reg.net4)={on*count0} v(xtop.xlogic.xctrl.xcount_0_reg.net1)={on*(1-count0)}
++ v(xtop.xlogic.xctrl.xcount_0_reg.net2)={on*(1-count0)} v(xtop.xlogic.xctrl.xcount_0_reg.net6)={on*(1-count0)}
+.ic v(xtop.xlogic.xctrl.valid)={on*valid} v(xtop.xlogic.xctrl.xvalid_reg.net5)={on*valid}
++ v(xtop.xlogic.xctrl.xvalid_reg.net4)={on*valid} v(xtop.xlogic.xctrl.xvalid_reg.net1)={on*(1-valid)}
++ v(xtop.xlogic.xctrl.xvalid_reg.net2)={on*(1-valid)} v(xtop.xlogic.xctrl.xvalid_reg.net6)={on*(1-valid)}
+.ic v(xtop.xlogic.xctrl.ready)={on*ready_bit} v(xtop.xlogic.xctrl.xready_reg.net5)={on*ready_bit}
++ v(xtop.xlogic.xctrl.xready_reg.net4)={on*ready_bit} v(xtop.xlogic.xctrl.xready_reg.net1)={on*(1-ready_bit)}
++ v(xtop.xlogic.xctrl.xready_reg.net2)={on*(1-ready_bit)} v(xtop.xlogic.xctrl.xready_reg.net6)={on*(1-ready_bit)}
+
+* The unpowered case found no operating point at slow, with the switched domain's inner nodes held
+* only by leakage. A 1 Gohm shunt at every node gives them a path, about 1 nA at the rail.
+.option rshunt=1e9
 
 .control
-save vdd pd xtop.vdd_sw xtop.awake ready droop over cal_ok trim0 trim1 trim2 trim3
-save xtop.xctrl.state_3 xtop.xctrl.state_2 xtop.xctrl.state_1 xtop.xctrl.state_0
-save xtop.xctrl.count_3 xtop.xctrl.count_2 xtop.xctrl.count_1 xtop.xctrl.count_0
-save xtop.xctrl.valid xtop.xctrl.ready xtop.xkeep.sync_0
+save vdd pd xtop.vdd_sw xtop.xlogic.awake ready droop over cal_ok trim0 trim1 trim2 trim3
+save xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0
+save xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0
+save xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready xtop.xlogic.xkeep.sync_0
 
 * totals live in the const plot, since vectors made after a tran vanish with the next one
 setplot const
@@ -142,7 +147,7 @@ while case_k lt 3
   let m_pd_fall = unset
   meas tran m_pd_fall when v(pd)=$&half fall=1
   let m_release = unset
-  meas tran m_release when v(xtop.awake)=$&half rise=1
+  meas tran m_release when v(xtop.xlogic.awake)=$&half rise=1
   let m_check = (m_level eq unset) + (m_vdd_min eq unset) + (m_pd_fall eq unset) + (m_release eq unset)
   let const.measure_failures = measure_failures + m_check
   let dip = (m_level - m_vdd_min)*1e3
@@ -202,7 +207,7 @@ while case_k lt 3
   let flop_expect[9] = case_r
   let const.flop_k = 0
   let case_force = 0
-  foreach node xtop.xctrl.state_3 xtop.xctrl.state_2 xtop.xctrl.state_1 xtop.xctrl.state_0 xtop.xctrl.count_3 xtop.xctrl.count_2 xtop.xctrl.count_1 xtop.xctrl.count_0 xtop.xctrl.valid xtop.xctrl.ready
+  foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0 xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0 xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready
     let start = v($node)[0]
     if flop_expect[flop_k] eq 1
       let case_force = case_force + (start lt high_limit)
@@ -211,7 +216,7 @@ while case_k lt 3
     end
     let const.flop_k = flop_k + 1
   end
-  let case_force = case_force + (v(xtop.xkeep.sync_0)[0] gt low_limit) + (v(xtop.awake)[0] gt low_limit)
+  let case_force = case_force + (v(xtop.xlogic.xkeep.sync_0)[0] gt low_limit) + (v(xtop.xlogic.awake)[0] gt low_limit)
   if case_p eq 1
     let case_force = case_force + (v(xtop.vdd_sw)[0] lt 0.99*m_level)
   else

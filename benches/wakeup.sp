@@ -1,9 +1,7 @@
 * Wake-up from power-down at 19.2 MHz and at 50 MHz, taps discharged at each start
 
 .include $ROOT/spice/rds_core.spice
-.include $ROOT/build/synth/rds_encoder.spice
-.include $ROOT/build/synth/rds_keep.spice
-.include $ROOT/spice/rds_ctrl_cosim.spice
+.include $ROOT/spice/rds_logic_cosim.spice
 .include $ROOT/spice/rds_top.spice
 .include $ROOT/benches/top_fixture.inc
 
@@ -24,9 +22,10 @@ Vpd pd_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 9u 0 9.0002u {vdd} 11u {vdd} 11.000
 Vcal cal_src 0 0
 
 * ngspice's own tolerance, since the checks read codes and edges. Gear at this tolerance makes the
-* controller's co-simulation report a time reversal as vdd_sw powers up, so we integrate with trap.
+* logic's co-simulation report a time reversal as vdd_sw powers up, so we integrate with trap.
+* The logic answers 1 ns after its inputs, longer than the step ceiling of the tran line.
 .option reltol=1e-3 method=trap
-.param ctrl_delay=100p
+.param ctrl_delay=1n
 
 .control
 save vdd pd code0 code1 code2 droop over ready therm3 therm4

@@ -1,4 +1,4 @@
-# Logic: directed bench, synthesis, SPICE netlists and the d_cosim model of the controller
+# Logic: directed bench, synthesis, SPICE netlists and the d_cosim model of the logic
 
 # The environment may carry another PDK, so the kit is named here
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -10,7 +10,7 @@ LOGIC_BLOCKS := rds_ctrl rds_encoder rds_keep
 LOGIC_RTL := $(patsubst %,rtl/%.sv,$(LOGIC_BLOCKS))
 SYNTH_NETLISTS := $(patsubst %,$(BUILD)/synth/%.spice,$(LOGIC_BLOCKS))
 
-# Subcircuit port lines that rds_top.spice expects
+# Subcircuit port lines that spice/rds_logic.spice expects
 PORTS_rds_ctrl := clk rst_n cal_start qb3 qb4 trim_0 trim_1 trim_2 trim_3 select
 PORTS_rds_ctrl += core_trim_n_0 core_trim_n_1 core_trim_n_2 core_trim_n_3 ready_n bank0_load bank1_load
 PORTS_rds_ctrl += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 select_load select_data_n
@@ -66,7 +66,7 @@ $(BUILD)/synth/%.v: rtl/%.sv scripts/synth.tcl scripts/unbuffer.v
 
 $(BUILD)/synth/%.spice: $(BUILD)/synth/%.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py --kit-spice $(STDCELL_SPICE) --top $* $< -o $@
-	@grep -qx '.subckt $* $(PORTS_$*)' $@ || { echo "$@: ports differ from what rds_top.spice expects" >&2; rm -f $@; exit 1; }
+	@grep -qx '.subckt $* $(PORTS_$*)' $@ || { echo "$@: ports differ from what spice/rds_logic.spice expects" >&2; rm -f $@; exit 1; }
 
 .PRECIOUS: $(BUILD)/synth/%.v
 
@@ -77,10 +77,13 @@ synth: $(SYNTH_NETLISTS)
 	    yosys -q -c scripts/cell_count.tcl || exit 1; \
 	done
 
-# d_cosim model of the controller
-$(BUILD)/cosim/rds_ctrl.vvp: rtl/rds_ctrl.sv
+# d_cosim model of the logic of both domains, on the kit's models of the cells that rds_keep instantiates
+$(BUILD)/cosim/rds_logic.vvp: rtl/rds_logic.sv $(LOGIC_RTL)
 	$(call need_tool,iverilog)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s rds_ctrl -o $@ $^
+	@for file in $(STDCELL_VERILOG); do test -f $$file || { echo "$$file not found" >&2; exit 1; }; done
+	iverilog -g2012 -Wall -s rds_logic -o $@ $^ $(addprefix -l ,$(STDCELL_VERILOG)) 2> $(BUILD)/cosim/compile.log; \
+	  status=$$?; grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' \
+	  $(BUILD)/cosim/compile.log >&2; test $$status -eq 0
 
-cosim: $(BUILD)/cosim/rds_ctrl.vvp
+cosim: $(BUILD)/cosim/rds_logic.vvp

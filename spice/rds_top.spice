@@ -1,6 +1,6 @@
 * Rebound droop sensor macro
-* The logic subcircuits come from the synthesised netlists (rds_ctrl may come from the co-simulation
-* wrapper instead), rds_header from its schematic, which the deck includes beside this file.
+* rds_logic comes from spice/rds_logic.spice with the synthesised netlists, or from the co-simulation
+* wrapper, and rds_header from its schematic, which the deck includes beside this file.
 
 .subckt rds_top vdd vss clk rst_n pd cal_start
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
@@ -21,22 +21,9 @@ Xheader vdd vss pd_i vdd_sw rds_header
 * analog core
 Xcore vdd vss pd_i core_trim0 core_trim1 core_trim2 core_trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
 
-* always-on state, power-up synchroniser and clamps
-Xkeep clk_ctrl rst_n_i pdb_i qb0 qb1 qb2 qb3 qb4 qb5 qb6 bank0_load bank1_load
-+ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
-+ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n code_n0 code_n1 code_n2 droop_n over_n
-+ awake select trim0 trim1 trim2 trim3 core_trim0 core_trim1 core_trim2 core_trim3
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready cal_ok
-+ vdd vss rds_keep
-
-* switched domain
-* awake reaches every flop of rds_ctrl through one buffer on vdd_sw, so that the synchroniser's
-* flop only drives the clamps and shuts them before rds_ctrl's own reset arrives
-Xbuf_release ctrl_rst_n awake vdd_sw vss sg13g2_buf_2
-Xctrl clk_ctrl ctrl_rst_n cal_start_i qb3 qb4 trim0 trim1 trim2 trim3 select
-+ core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n bank0_load bank1_load
-+ bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
-+ vdd_sw vss rds_ctrl
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready code_n0 code_n1 code_n2 droop_n over_n vdd_sw vss rds_encoder
+* logic of both domains, rds_ctrl and rds_encoder on vdd_sw
+Xlogic clk_ctrl rst_n_i pdb_i cal_start_i qb0 qb1 qb2 qb3 qb4 qb5 qb6
++ core_trim0 core_trim1 core_trim2 core_trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3 vdd vdd_sw vss rds_logic
 
 .ends rds_top

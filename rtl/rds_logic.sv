@@ -1,0 +1,54 @@
+// Logic of the rebound droop sensor in both power domains, as rds_top wires it. rds_keep is always
+// on, rds_ctrl and rds_encoder sit on vdd_sw, and the synchroniser's awake reaches rds_ctrl's reset
+// through one buffer on vdd_sw.
+`timescale 1ns / 1ps
+
+module rds_logic (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pdb,
+  input  logic       cal_start,
+  input  logic [6:0] qb,
+  output logic [3:0] core_trim,
+  output logic [6:0] therm,
+  output logic [2:0] code,
+  output logic       droop,
+  output logic       over,
+  output logic       ready,
+  output logic       cal_ok,
+  output logic [3:0] trim
+);
+
+  logic       awake;
+  logic       ctrl_rst_n;
+  logic       select;
+  logic [3:0] core_trim_n;
+  logic       ready_n;
+  logic       bank0_load;
+  logic       bank1_load;
+  logic [3:0] bank_data_n;
+  logic       select_load;
+  logic       select_data_n;
+  logic       cal_ok_set;
+  logic       cal_ok_clear;
+  logic [2:0] code_n;
+  logic       droop_n;
+  logic       over_n;
+
+  rds_keep keep (
+    .clk, .rst_n, .pdb, .qb, .bank0_load, .bank1_load, .bank_data_n, .select_load, .select_data_n,
+    .cal_ok_set, .cal_ok_clear, .core_trim_n, .ready_n, .code_n, .droop_n, .over_n, .awake, .select,
+    .trim, .core_trim, .therm, .code, .droop, .over, .ready, .cal_ok
+  );
+
+  sg13g2_buf_2 release_buffer (.X(ctrl_rst_n), .A(awake));
+
+  rds_ctrl ctrl (
+    .clk, .rst_n(ctrl_rst_n), .cal_start, .qb3(qb[3]), .qb4(qb[4]), .trim, .select, .core_trim_n,
+    .ready_n, .bank0_load, .bank1_load, .bank_data_n, .select_load, .select_data_n, .cal_ok_set,
+    .cal_ok_clear
+  );
+
+  rds_encoder encoder (.qb, .ready, .code_n, .droop_n, .over_n);
+
+endmodule

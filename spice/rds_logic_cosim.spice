@@ -1,0 +1,69 @@
+* Logic of both domains as RTL in Icarus through one d_cosim, for whole-macro benches
+
+.subckt rds_logic clk rst_n pdb cal_start qb0 qb1 qb2 qb3 qb4 qb5 qb6
++ core_trim0 core_trim1 core_trim2 core_trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3 vdd vdd_sw vss
+
+* Kit buffers between the analog nets and the bridges, all on vdd. The RTL has no rail, so vdd_sw
+* carries only the header's own load here, and rds_keep's clamps stand for the domain being off.
+Xin_clk clk_buf clk vdd vss sg13g2_buf_1
+Xin_rst_n rst_n_buf rst_n vdd vss sg13g2_buf_1
+Xin_pdb pdb_buf pdb vdd vss sg13g2_buf_1
+Xin_cal_start cal_start_buf cal_start vdd vss sg13g2_buf_1
+Xin_qb0 qb0_buf qb0 vdd vss sg13g2_buf_1
+Xin_qb1 qb1_buf qb1 vdd vss sg13g2_buf_1
+Xin_qb2 qb2_buf qb2 vdd vss sg13g2_buf_1
+Xin_qb3 qb3_buf qb3 vdd vss sg13g2_buf_1
+Xin_qb4 qb4_buf qb4 vdd vss sg13g2_buf_1
+Xin_qb5 qb5_buf qb5 vdd vss sg13g2_buf_1
+Xin_qb6 qb6_buf qb6 vdd vss sg13g2_buf_1
+
+Abridge_in [clk_buf rst_n_buf pdb_buf cal_start_buf qb6_buf qb5_buf qb4_buf qb3_buf qb2_buf qb1_buf
++ qb0_buf]
++ [d_clk d_rst_n d_pdb d_cal_start d_qb6 d_qb5 d_qb4 d_qb3 d_qb2 d_qb1 d_qb0] rds_logic_adc
+
+* Inputs and outputs in the order of the module's ports, vectors most significant bit first
+Artl [d_clk d_rst_n d_pdb d_cal_start d_qb6 d_qb5 d_qb4 d_qb3 d_qb2 d_qb1 d_qb0]
++ [d_core_trim3 d_core_trim2 d_core_trim1 d_core_trim0 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2
++ d_therm1 d_therm0 d_code2 d_code1 d_code0 d_droop d_over d_ready d_cal_ok d_trim3 d_trim2 d_trim1
++ d_trim0] rds_logic_rtl
+
+Abridge_out [d_core_trim0 d_core_trim1 d_core_trim2 d_core_trim3 d_therm0 d_therm1 d_therm2 d_therm3
++ d_therm4 d_therm5 d_therm6 d_code0 d_code1 d_code2 d_droop d_over d_ready d_cal_ok d_trim0 d_trim1
++ d_trim2 d_trim3]
++ [core_trim0_bridge core_trim1_bridge core_trim2_bridge core_trim3_bridge therm0_bridge therm1_bridge
++ therm2_bridge therm3_bridge therm4_bridge therm5_bridge therm6_bridge code0_bridge code1_bridge
++ code2_bridge droop_bridge over_bridge ready_bridge cal_ok_bridge trim0_bridge trim1_bridge
++ trim2_bridge trim3_bridge] rds_logic_dac
+
+Xout_core_trim0 core_trim0 core_trim0_bridge vdd vss sg13g2_buf_1
+Xout_core_trim1 core_trim1 core_trim1_bridge vdd vss sg13g2_buf_1
+Xout_core_trim2 core_trim2 core_trim2_bridge vdd vss sg13g2_buf_1
+Xout_core_trim3 core_trim3 core_trim3_bridge vdd vss sg13g2_buf_1
+Xout_therm0 therm0 therm0_bridge vdd vss sg13g2_buf_1
+Xout_therm1 therm1 therm1_bridge vdd vss sg13g2_buf_1
+Xout_therm2 therm2 therm2_bridge vdd vss sg13g2_buf_1
+Xout_therm3 therm3 therm3_bridge vdd vss sg13g2_buf_1
+Xout_therm4 therm4 therm4_bridge vdd vss sg13g2_buf_1
+Xout_therm5 therm5 therm5_bridge vdd vss sg13g2_buf_1
+Xout_therm6 therm6 therm6_bridge vdd vss sg13g2_buf_1
+Xout_code0 code0 code0_bridge vdd vss sg13g2_buf_1
+Xout_code1 code1 code1_bridge vdd vss sg13g2_buf_1
+Xout_code2 code2 code2_bridge vdd vss sg13g2_buf_1
+Xout_droop droop droop_bridge vdd vss sg13g2_buf_1
+Xout_over over over_bridge vdd vss sg13g2_buf_1
+Xout_ready ready ready_bridge vdd vss sg13g2_buf_1
+Xout_cal_ok cal_ok cal_ok_bridge vdd vss sg13g2_buf_1
+Xout_trim0 trim0 trim0_bridge vdd vss sg13g2_buf_1
+Xout_trim1 trim1 trim1_bridge vdd vss sg13g2_buf_1
+Xout_trim2 trim2 trim2_bridge vdd vss sg13g2_buf_1
+Xout_trim3 trim3 trim3_bridge vdd vss sg13g2_buf_1
+
+* Thresholds at half the supply and 50 ps through each bridge. Every output leaves Icarus the deck's
+* ctrl_delay after its cause, since a delay longer than the step ceiling lets d_cosim hand its outputs
+* over without cutting ngspice's step.
+.model rds_logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+.model rds_logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+.model rds_logic_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/rds_logic.vvp"]
++ delay={ctrl_delay})
+.ends rds_logic

@@ -257,5 +257,17 @@ about a tenth of the time.
   second d_cosim instance got no ports. Gear at reltol 1e-3 with a charge tolerance of 1e-15 and the 1 ns
   controller delay ran the whole sequence (run cut_v6) in 71.5 CPU minutes, against 79 minutes at the old
   settings (run cut_v4). Both failed only their last check, which sat at the very end of the run, so the run
-  now goes on 20 ns past it. The macro bench stays near 70 CPU minutes against the 25 that the plan sets,
-  and it is listed in signoff/pending.
+  now goes on 20 ns past it. The macro bench stayed near 70 CPU minutes against the 25 that the plan sets.
+- **All logic in one co-simulation.** The macro deck had rds_ctrl in Icarus and rds_keep and rds_encoder at
+  transistor level, 4632 equations at about 9 ms an iteration, and each clock edge took some 55 time points.
+  rtl/rds_logic.sv now joins the three blocks and the release buffer as rds_top wires them, and
+  spice/rds_logic_cosim.spice runs it in one d_cosim behind kit buffers on vdd. That leaves 2700 equations
+  at about 3.7 ms an iteration. The default charge tolerance took out about 44% of the time points against
+  1e-15, and trtol had no effect under gear. The whole macro sequence at tt then met function_typ with 0
+  errors, trim 8 and ready 3.24 us after pd fell, in 1397 CPU seconds
+  (`signoff sim signoff/rds.toml macro --corner tt`, five benches sharing the cores). The wakeup deck stays
+  at trap, and with the new wrapper a logic delay of 100 ps gave a time reversal in Icarus at 11.88 us. At
+  1 ns it met wake_time at slow with 8.43 us (3.24 us at 50 MHz) and wake_code with 0 errors in 808 CPU
+  seconds (`signoff sim signoff/rds.toml wakeup --corner slow`). power_up and pd_current keep the
+  synthesised logic of both domains at transistor level through spice/rds_logic.spice, since they judge
+  its leakage and its states.
