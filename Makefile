@@ -16,11 +16,12 @@ include mk/*.mk
 macro: all
 	signoff sim signoff/rds.toml macro --corner tt
 
-# The drawn core's configuration runs beside the macro's on a share of the cores, and its log prints
-# after the macro's. Both must pass.
+# The drawn core's configuration runs beside the macro's, and its log prints after the macro's. Both
+# must pass. The macro's runs take every core, since the core's few minutes would leave two cores idle
+# for the rest of the run.
 CORES := $(shell nproc)
 CORE_JOBS ?= 2
-MACRO_JOBS ?= $(shell echo $$(( $(CORES) > $(CORE_JOBS) + 1 ? $(CORES) - $(CORE_JOBS) : 1 )))
+MACRO_JOBS ?= $(CORES)
 
 signoff: all
 	@mkdir -p $(BUILD)

@@ -20,12 +20,17 @@ Xheader vdd 0 pd vdd_sw rds_header
 .ic v(vdd_sw)={vdd}
 Xinv_pd pdb pd vdd 0 sg13g2_inv_1
 
-* reset, then three edges of the clock NAND2 output to release the synchroniser
-Vrst rst_src 0 PWL(0 0 1n 0 1.2n {vdd})
-Vclk clk_src 0 PWL(0 {vdd} 2n {vdd} 2.2n 0 4n 0 4.2n {vdd} 6n {vdd} 6.2n 0 8n 0 8.2n {vdd}
-+ 10n {vdd} 10.2n 0 12n 0 12.2n {vdd})
+* Synchroniser released from the start, with reset high and the clock NAND2 output parked high.
+* Releasing it with a reset and three clock edges cost about 800 time points in the first 12 ns
+* of every transient.
+Vrst rst_src 0 {vdd}
+Vclk clk_src 0 {vdd}
 Xdrv_rst rst_n rst_src vbench 0 sg13g2_buf_1
 Xdrv_clk clk_n clk_src vbench 0 sg13g2_buf_1
+.ic v(xkeep.sync_0)={vdd} v(xkeep.xsync_0_reg.net5)={vdd} v(xkeep.xsync_0_reg.net4)={vdd}
++ v(xkeep.xsync_0_reg.net1)=0 v(xkeep.xsync_0_reg.net2)=0 v(xkeep.xsync_0_reg.net6)=0
+.ic v(awake)={vdd} v(xkeep.xawake_reg.net5)={vdd} v(xkeep.xawake_reg.net4)={vdd}
++ v(xkeep.xawake_reg.net1)=0 v(xkeep.xawake_reg.net2)=0 v(xkeep.xawake_reg.net6)=0
 
 * what the controller would drive from vdd_sw: ready high and no strobes
 Xready_tie ready_sw vdd_sw 0 sg13g2_tiehi

@@ -65,6 +65,12 @@ while pass lt 2
   end
   let const.result[pass] = high/1m
   let const.pass = pass + 1
+
+  * a search that ends at code 8 makes the second pass the same run again
+  if (pass eq 1) and (trim_code eq 8)
+    let const.result[1] = result[0]
+    let const.pass = 2
+  end
 end
 
 let droop_mv = result[0]

@@ -26,7 +26,8 @@ while step lt 3
   let const.size = step_sizes[step]
   alterparam step_size = $&size
   reset
-  tran 1n 3.05u
+  * the error control resolves the step, and a 10 ns ceiling is enough for the settling
+  tran 10n 3.05u
   let check = 0
   while check lt 3
     let t = check_times[check]

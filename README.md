@@ -29,8 +29,9 @@ release is served after the wake count.
 ## Results
 
 The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
-resistor bodies merged) with the synthesised encoder and rds_keep at transistor level and, in the whole-macro
-benches, the co-simulated controller. The cell benches (bcmp_track, trim_sweep) simulate the schematic cell
+resistor bodies merged). The core benches, power_up and pd_current run the synthesised encoder and rds_keep
+at transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
+wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches (bcmp_track, trim_sweep) simulate the schematic cell
 alone. The figures below come from the runs named in the last column. "Clean-clone CI run of b644bfa" means
 the bench logs of `.ci/run` on a fresh clone of that commit, read while its remaining benches still ran, so
 that run's verdict is not part of them. Rows at every corner give tt, slow, fast, sf and fs in that order,
@@ -74,7 +75,7 @@ failed is on the list of open items in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make test` | Builds everything from source, runs the directed logic test and the project's own tests, then `signoff run` on signoff/rds.toml and signoff/rds_core.toml side by side, and prints signoff/pending |
-| `make macro` | Runs the whole macro at the typical corner (wake, calibration through the co-simulated controller, droop and overshoot steps) |
+| `make macro` | Runs the whole macro at the typical corner (wake, calibration through the co-simulated logic, droop and overshoot steps) |
 | `make layout`, `make extracted` | Draws the core in Magic into build/layout and extracts it, with the resistor bodies merged |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
@@ -89,8 +90,8 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | xschem/ | Schematics and symbols of rds_bcmp, rds_divider and rds_header, netlisted by xschem into build/ |
-| spice/ | rds_core, rds_top and the d_cosim wrappers of the logic |
-| rtl/ | rds_ctrl, rds_encoder and rds_keep in SystemVerilog |
+| spice/ | rds_core, rds_top, rds_logic (the synthesised logic of both domains) and its d_cosim stand-in |
+| rtl/ | rds_ctrl, rds_encoder, rds_keep and rds_logic, which joins them, in SystemVerilog |
 | layout/ | The Magic script of rds_core, the GDS clean-up and the extraction configuration |
 | benches/ | One ngspice deck for each row, the shared trim search and the core and macro fixtures |
 | scripts/ | Synthesis, the conversion of its netlists to SPICE, the merge of the extracted resistor bodies and the layout plot |

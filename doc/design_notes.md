@@ -101,7 +101,11 @@ that gave them.
   back at 1e-16. code_levels, which has the same setting, stopped the same way at slow in the clean-clone
   run of b644bfa, 23.6 us into its one transient. At 1e-16 it stopped at the same time
   (`signoff sim signoff/rds.toml code_levels --corner slow`), so it stays at the default and its slow rows
-  are listed in signoff/pending.
+  are listed in signoff/pending. Three more tries on copies of the deck at slow did not clear it. With
+  `.option itl4=100` it stopped at 23.6121 us again, in trial 47 (+0.48 V). With 1 ns trial edges in place
+  of the deck's it stopped at 2.12 us, in trial 4 (88 mV of droop), where the cell on tap 7 flips. With the
+  trim drivers replaced by ideal sources it stopped as well. Every stop came as a cell output moved
+  slowly through mid-rail, and the node that ngspice names is a bench buffer with a static input.
 - **Trim search step.** The shared trim search stepped the code every 700 ns. It now steps every 350 ns, a
   little longer than the controller's dwell of 16 clocks at 50 MHz, which halves the longest transient of
   every core bench.
