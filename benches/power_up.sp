@@ -18,8 +18,11 @@ Vrst rst_src 0 {vdd}
 Vpd pd_src 0 PWL(0 {vdd} 13.8n {vdd} 14n 0)
 Vcal cal_src 0 0
 
-* Case parameters, set per transient with alterparam. In the powered cases vdd_sw starts charged
-* while pd is still high, standing in for flops that came up in bad states as the header turned on.
+* Case parameters, set with alterparam from the case that the run takes. In the powered cases vdd_sw
+* starts charged while pd is still high, standing in for flops that came up in bad states as the header
+* turned on. Each case is a run of its own, so that the three share the cores.
+.param power_case=0
+Vcase power_case 0 {power_case}
 .param powered=1 state=10 count=0 valid=0 ready_bit=1
 .param on={powered*vdd}
 .param state3={floor(state/8)-2*floor(state/16)} state2={floor(state/4)-2*floor(state/8)}
@@ -118,11 +121,12 @@ compose case_ready values 1 1 0
 compose case_stop values 200e-9 200e-9 120e-9
 * kept pins trim0 trim1 trim2 trim3 cal_ok: trim 11, cal_ok 1
 compose pin_expect values 1 1 0 1 1
-let case_k = 0
+let case_k = @vcase[dc]
+let case_end = case_k + 1
 let pin_k = 0
 let flop_k = 0
 
-while case_k lt 3
+while case_k lt case_end
   let case_p = case_powered[case_k]
   let case_s = case_state[case_k]
   let case_c = case_count[case_k]
@@ -252,7 +256,9 @@ echo "measure_failures = $&measure_failures"
 echo "errors = $&errors"
 echo "dip_mv = $&dip_mv"
 echo "peak_mv = $&peak_mv"
-echo "charge_ns = $&charge_ns"
+if case_p eq 0
+  echo "charge_ns = $&charge_ns"
+end
 echo "release_ns = $&release_ns"
 echo "release_sw_v = $&release_sw_v"
 .endc

@@ -29,42 +29,44 @@ release is served after the wake count.
 ## Results
 
 The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
-resistor bodies merged). The core benches, power_up and pd_current run the synthesised encoder and rds_keep
-at transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
-wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches (bcmp_track, trim_sweep) simulate the schematic cell
-alone. The figures below come from the runs named in the last column. "Clean-clone CI run of b644bfa" means
-the bench logs of `.ci/run` on a fresh clone of that commit, read while its remaining benches still ran, so
-that run's verdict is not part of them. Rows at every corner give tt, slow, fast, sf and fs in that order,
-and the others are at tt unless the row says otherwise.
+resistor bodies merged). The core benches, power_up and pd_current run the synthesised encoder and rds_keep at
+transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
+wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches
+(bcmp_track, trim_sweep) simulate the schematic cell alone. The figures below come from the clean-clone CI run
+of ea01e6d (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
+only the pending rows failing, the core's SIGNOFF PASS), unless the last column names another run. Rows at
+every corner give tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says
+otherwise.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns (tt, slow, fast, sf, fs), extracted | `signoff run signoff/rds_core.toml`, SIGNOFF PASS |
-| detect_delay | at most 10 ns | 2.48, 3.72, 1.66, 2.36, 2.63 ns, extracted | clean-clone CI run of b644bfa |
-| flag_hold, fast | at least 100 ns | 309 ns, extracted | clean-clone CI run of b644bfa |
-| min_droop, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV, extracted | clean-clone CI run of b644bfa |
-| min_droop_mismatch, 30 draws at tt | at most 130 mV | 63.5 to 89.8 mV over the draws and corners | clean-clone CI run of b644bfa |
-| min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | clean-clone CI run of b644bfa |
-| ramp_no_flag | 0 flags | 0 at tt, slow and fast | clean-clone CI run of b644bfa |
-| active_current, tt | at most 60 uA | 41.4 uA | clean-clone CI run of b644bfa |
-| calibration_accepted | 1 | 1 | droop_min at tt |
-| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.97, 2.02, 3.39, 3.39 ns, extracted | clean-clone CI run of b644bfa |
-| function_corners | 0 errors | 0 at every corner | clean-clone CI run of b644bfa |
-| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.134, inputs 0.051, header 0.001) | clean-clone CI run of b644bfa, the split from an earlier run of the split deck |
-| power_up, slow and fast | 0 errors | 0 and 0 | power_up at slow and fast |
-| power_up_charge, slow | at most 20 ns | 14.8 ns | power_up at slow |
-| power_up_dip, slow and fast | at most 10 mV | 0.79 and 2.22 mV | power_up at slow and fast |
-| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | clean-clone CI run of b644bfa |
-| wake_code, slow | 0 errors | 0 | clean-clone CI run of b644bfa |
-| function_typ, whole macro | 0 errors | trim 8, cal_ok high, ready 3.24 us after pd fell, every check but the last one right | run cut_v6, a copy of the macro deck (doc/design_notes.md, Benches) |
-| code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | code_levels at tt |
-| code levels, overshoot | printed | 92, 252 and 420 mV, extracted | code_levels at tt |
+| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns, extracted | CI run |
+| detect_delay | at most 10 ns | 2.49, 3.73, 1.66, 2.36, 2.63 ns, extracted | CI run |
+| flag_hold, fast | at least 100 ns | 309 ns, extracted | CI run |
+| min_droop, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV, extracted | CI run |
+| min_droop_mismatch, 30 draws at tt | at most 130 mV | 64.5 to 89.8 mV over the draws | CI run |
+| min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | CI run |
+| ramp_no_flag | 0 flags | 0 at every corner | CI run |
+| active_current, tt | at most 60 uA | 41.4 uA | CI run |
+| calibration_accepted | 1 | 1 at every corner | CI run |
+| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.40, 3.39 ns, extracted | CI run |
+| function_corners | 0 errors | 0 at every corner | CI run |
+| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.132, inputs 0.051, header 0.002) | CI run, with its split run |
+| power_up, slow and fast | 0 errors | 0 and 0 | CI run |
+| power_up_charge, slow | at most 20 ns | 15.5 ns | CI run |
+| power_up_dip, slow and fast | at most 10 mV | 0.58 and 2.25 mV | CI run |
+| wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | CI run |
+| wake_code, slow | 0 errors | 0 | CI run |
+| function_typ, whole macro | 0 errors | 0, trim 8, cal_ok high, ready 3.24 us after pd fell | CI run |
+| code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | CI run, tt |
+| code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
 
-In run cut_v6 the last check of function_typ sat at the very end of the transient, where the measure found
-nothing. The deck now runs 20 ns past it, and its first whole run is the clean-clone CI run. The crossings
-are in doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and
-they stand in signoff/pending with the other open items.
+code_levels stops with 'timestep too small' at slow, so its rows have no value there. signoff prints that in a
+note, and signoff/pending lists it. After that CI run each power_up corner became three runs, one a case, which
+gave the same row figures at slow (`signoff sim signoff/rds.toml power_up --corner slow`). The crossings are in
+doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and they stand
+in signoff/pending with the other open items.
 
 ## Running it
 
@@ -80,10 +82,10 @@ failed is on the list of open items in signoff/pending.
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The macro bench alone takes about 70 CPU
-minutes (run cut_v6), so a whole CI run takes well over the 30 minutes that it aims at. This is listed in
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of ea01e6d took 3058 s
+(51 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 31.3
+minutes, against 23.3 minutes with five benches sharing the cores, and the runs add up to about 350 CPU minutes. This is listed in
 signoff/pending.
-
 
 ## Files
 

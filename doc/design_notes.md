@@ -156,13 +156,21 @@ the plan counted NAND2. With NAND2 the latch inputs would sit high, which costs 
 gate comes straight from the pd buffer, so it has no driver of its own. The synthesised rds_keep has exactly
 these cells.
 
-The split run of pd_current at fast measured 0.630 uA for rds_keep, 0.134 uA for the core, 0.051 uA for the
-input cells and 0.001 uA through the header, 0.816 uA in all against the 1 uA row.
+The split run of pd_current at fast measured 0.630 uA for rds_keep, 0.132 uA for the core, 0.051 uA for the
+input cells and 0.002 uA through the header, 0.816 uA in all against the 1 uA row
+(`signoff sim signoff/rds.toml pd_current --corner fast`, with rds_logic.spice in rds_top).
 
 - **Header too weak.** The first header, 30 um wide, carried a nearly constant 0.24 mA into the decoupling
   and the logic, and vdd_sw reached 90% 34.6 ns after pd fell at slow (power_up bench). The synchroniser
   released rds_ctrl at 0.79 V. A 75 um header charges it in 14.8 ns, inside one 50 MHz clock, and the rail
   dips 0.8 mV at slow and 2.2 mV at fast.
+- **No operating point with the domain off.** Once rds_top took the logic through rds_logic.spice, the
+  power_up case with vdd_sw at 0 V found no operating point at slow, after gmin and source stepping and the
+  transient operating point. The case failed the same way when it ran on its own, so it did not come from
+  the cases before it. The switched domain's inner nodes are held only by leakage there. `.option rshunt=1e9`
+  gives every node a path of about 1 nA at the rail, and the bench then met all three rows at slow (0 errors,
+  charge 15.5 ns, dip 0.58 mV) and at fast (0 errors, dip 2.25 mV), in 883 and 935 CPU seconds
+  (`signoff sim signoff/rds.toml power_up --corner slow`, then fast). A gmin of 1e-11 did not help.
 
 ## Droop from the low end of the range
 
@@ -275,3 +283,40 @@ about a tenth of the time.
   seconds (`signoff sim signoff/rds.toml wakeup --corner slow`). power_up and pd_current keep the
   synthesised logic of both domains at transistor level through spice/rds_logic.spice, since they judge
   its leakage and its states.
+- **Where the CI time goes.** The clean-clone CI run of 98d7c6e took 4291 s, with the macro configuration on
+  six jobs and the core's on two. The run folders' times add up to about 404 CPU minutes for the macro's
+  benches, so that run was bound by throughput and not by its longest bench.
+
+  | Bench | Runs | CPU minutes | Longest run, minutes |
+  |---|---|---|---|
+  | droop_min | 35 | 166.1 | 6.2 |
+  | steps | 5 | 47.9 | 10.1 |
+  | droop_step | 5 | 29.2 | 6.4 |
+  | code_levels | 5 | 28.4 | 6.0 |
+  | power_up | 2 | 27.9 | 14.1 |
+  | macro | 1 | 27.5 | 27.5 |
+  | ramp | 5 | 22.2 | 4.6 |
+  | droop_low | 5 | 20.2 | 4.4 |
+  | wakeup | 1 | 15.1 | 15.1 |
+  | other five benches | 18 | 19.3 | 3.0 |
+
+  Timing each tran line of the decks at one corner showed where it went. A transient of the core fixture
+  paid about 45 s for its first 12 ns, where a reset pulse and three clock edges released rds_keep's
+  synchroniser: 800 of a 350 ns check's 936 time points, at about 9.8 ms an iteration. The fixture now
+  starts with the synchroniser released by `.ic` on its two flops, reset high and the clock parked high.
+  steps read its codes on a 1 ns step ceiling over 3.05 us, and a 10 ns ceiling gave the same codes. The
+  second pass of droop_min, at code 8, repeats the first when the search ends at code 8, which it did at 16
+  of the 18 runs of that CI run whose logs we read, so the deck copies the figure then and saves nine
+  trials of 4 to 19 s. At tt steps went from 564 to 252 s, droop_step took 212 s (detect_delay 2.487 ns
+  against 2.485 ns in the CI run) and droop_min 182 s with the same 80.08 mV
+  (`signoff sim signoff/rds.toml BENCH --corner tt`). A 5 ns ceiling in the droop_min trials and a 20 ns
+  one in the trim sweep saved about 10% together, since the error control sets the steps there, so they
+  were left at 1 ns and 10 ns. power_up at reltol 1e-3 stopped with 'timestep too small' at 16.8 ns.
+  The macro configuration now takes every core, since the core's runs end within its first minutes.
+- **CI time after those changes.** The clean-clone CI run of ea01e6d passed in 3058 s. Its runs add up to
+  about 350 CPU minutes, droop_min 128 of them over 35 runs, and every run is slower with eight sharing the
+  cores. The macro bench took 31.3 minutes there against 23.3 with four others, so the whole run stays above
+  31 minutes while that bench runs as it does. power_up was the last to start and took 17.2
+  minutes at slow for its three cases in one run. Each case is now a run of its own (power_case 0 to 2), so
+  they share the cores, and at slow they gave the same row figures in 361 s of wall time. ci_time stays in
+  signoff/pending.
