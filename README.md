@@ -82,10 +82,10 @@ failed is on the list of open items in signoff/pending.
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of ea01e6d took 3058 s
-(51 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 31.3
-minutes, against 23.3 minutes with five benches sharing the cores, and the runs add up to about 350 CPU minutes. This is listed in
-signoff/pending.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 1a2ed46 took 2478 s
+(41 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 26.6
+minutes, against 23.3 minutes with five benches sharing the cores, and its runs add up to about 304 CPU
+minutes. This is listed in signoff/pending.
 
 ## Files
 

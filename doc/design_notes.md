@@ -320,3 +320,8 @@ about a tenth of the time.
   minutes at slow for its three cases in one run. Each case is now a run of its own (power_case 0 to 2), so
   they share the cores, and at slow they gave the same row figures in 361 s of wall time. ci_time stays in
   signoff/pending.
+- **CI time with the cases apart.** The clean-clone CI run of 1a2ed46 passed in 2478 s. Its runs add up to
+  about 304 CPU minutes, droop_min 112 of them, code_levels 30, power_up 30 over six runs of at most 6.1
+  minutes, and the macro bench 26.6 in its one run, which is now the longest. Under 30 minutes needs both
+  fewer CPU minutes in all and a cheaper macro bench on a loaded machine, so ci_time stays in
+  signoff/pending.
