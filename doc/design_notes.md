@@ -315,8 +315,8 @@ about a tenth of the time.
   The macro configuration now takes every core, since the core's runs end within its first minutes.
 - **CI time after those changes.** The clean-clone CI run of ea01e6d passed in 3058 s. Its runs add up to
   about 350 CPU minutes, droop_min 128 of them over 35 runs, and every run is slower with eight sharing the
-  cores. The macro bench took 31.3 minutes there against 23.3 with four others, so the whole run stays above
-  31 minutes while that bench runs as it does. power_up was the last to start and took 17.2
+  cores. The macro bench took 31.3 minutes there against 23.3 with four others, so that run could not end
+  before about 31 minutes. power_up was the last to start and took 17.2
   minutes at slow for its three cases in one run. Each case is now a run of its own (power_case 0 to 2), so
   they share the cores, and at slow they gave the same row figures in 361 s of wall time. ci_time stays in
   signoff/pending.
