@@ -62,8 +62,8 @@ otherwise.
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
 
-code_levels stops with 'timestep too small' at slow, so its rows have no value there. signoff prints that in a
-note, and signoff/pending lists it. After that CI run each power_up corner became three runs, one a case, which
+code_levels stops with 'timestep too small' at slow, so its rows have no value there. These are stretch rows, so
+signoff prints the missing value in a note and nothing fails under it. After that CI run each power_up corner became three runs, one a case, which
 gave the same row figures at slow (`signoff sim signoff/rds.toml power_up --corner slow`). The crossings are in
 doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and they stand
 in signoff/pending with the other open items.
@@ -82,10 +82,9 @@ failed is on the list of open items in signoff/pending.
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 1a2ed46 took 2478 s
-(41 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 26.6
-minutes, against 23.3 minutes with five benches sharing the cores, and its runs add up to about 304 CPU
-minutes. This is listed in signoff/pending.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of a111b8e took 2222 s
+(37 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 23.8
+minutes, and its runs add up to about 273 CPU minutes. This is listed in signoff/pending.
 
 ## Files
 

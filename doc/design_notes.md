@@ -100,8 +100,8 @@ that gave them.
   small' in a bisection trial (draw 21 at 84 ns after the step), so the row had no value. The trials are
   back at 1e-16. code_levels, which has the same setting, stopped the same way at slow in the clean-clone
   run of b644bfa, 23.6 us into its one transient. At 1e-16 it stopped at the same time
-  (`signoff sim signoff/rds.toml code_levels --corner slow`), so it stays at the default and its slow rows
-  are listed in signoff/pending. Three more tries on copies of the deck at slow did not clear it. With
+  (`signoff sim signoff/rds.toml code_levels --corner slow`), so it stays at the default and its slow rows,
+  stretch rows that signoff reports in a note, have no value. Three more tries on copies of the deck at slow did not clear it. With
   `.option itl4=100` it stopped at 23.6121 us again, in trial 47 (+0.48 V). With 1 ns trial edges in place
   of the deck's it stopped at 2.12 us, in trial 4 (88 mV of droop), where the cell on tap 7 flips. With the
   trim drivers replaced by ideal sources it stopped as well. Every stop came as a cell output moved
@@ -325,3 +325,5 @@ about a tenth of the time.
   minutes, and the macro bench 26.6 in its one run, which is now the longest. Under 30 minutes needs both
   fewer CPU minutes in all and a cheaper macro bench on a loaded machine, so ci_time stays in
   signoff/pending.
+- **Last CI time.** The clean-clone CI run of a111b8e, with the same benches as 1a2ed46, passed in 2222 s. Its
+  runs add up to about 273 CPU minutes, and the macro bench, its longest run, took 23.8 minutes.
