@@ -19,6 +19,9 @@ let low = 0
 let high = 0
 let size = 0
 let moved = 0
+let rest_high = 0
+let top_done = 0
+let stop_at = 0
 alterparam step_at = 20n
 while pass lt 2
   if pass eq 1
@@ -28,40 +31,58 @@ while pass lt 2
     alterparam trim_b3 = 1
   end
 
-  * high end first: a droop of 250 mV must move the code
+  * 125 mV first, and 250 mV only when 125 mV does not move the code
   let const.low = 0
   let const.high = 0.25
-  let const.size = 0.25
+  let const.size = 0.125
+  let const.top_done = 0
   while (high - low) gt 1m
     alterparam step_size = $&size
     reset
+    * A trial stops once the flag passes 0.6 V, half the rest supply, which is above half of any
+    * drooped supply. So a trial that stops has moved the code, and only those that do not run on.
+    save vdd therm3
+    stop when therm3 > 0.6
     tran 1n 170n
-    meas tran rest_vdd find v(vdd) at=18n
-    meas tran rest_droop find v(therm3) at=18n
-    meas tran max_droop max v(therm3) from=20n to=170n
-    meas tran end_vdd find v(vdd) at=170n
+    let const.stop_at = time[length(time) - 1]
+    let const.rest_high = stop_at lt 20n
+    if not rest_high
+      meas tran rest_vdd find v(vdd) at=18n
+      meas tran rest_droop find v(therm3) at=18n
+      let const.rest_high = rest_droop gt rest_vdd/2
+    end
+    if stop_at lt 169.999n
+      let const.moved = 1
+    else
+      meas tran max_droop max v(therm3) from=20n to=170n
+      meas tran end_vdd find v(vdd) at=170n
+      let const.moved = max_droop gt end_vdd/2
+    end
+    delete all
 
     * a flag at rest gives no droop size
-    if rest_droop gt rest_vdd/2
+    if rest_high
       echo "tap 7 reads high at rest, pass $&pass"
       let const.high = -1m
       let const.low = -1m
     else
-      let const.moved = max_droop gt end_vdd/2
+      if moved
+        let const.high = size
+      else
+        let const.low = size
+      end
       if size eq 0.25
+        let const.top_done = 1
         if not moved
           echo "code does not move at 250 mV, pass $&pass"
           let const.low = high
         end
-      else
-        if moved
-          let const.high = size
-        else
-          let const.low = size
-        end
       end
     end
     let const.size = (low + high)/2
+    if (low eq 0.125) and (not top_done)
+      let const.size = 0.25
+    end
   end
   let const.result[pass] = high/1m
   let const.pass = pass + 1

@@ -1,4 +1,4 @@
-# Records outside CI: the crossings and the 100-draw mismatch run of the cell
+# Records outside CI: the crossings, the 100-draw mismatch run of the cell and the code levels away from tt
 
 CROSSINGS := $(BUILD)/crossings
 SWEEP_JOBS ?= $(shell nproc)
@@ -27,7 +27,7 @@ CROSSING_RUNS := \
 crossing_name = $(word 1,$(subst :, ,$(1)))
 crossing_stamps := $(foreach run,$(CROSSING_RUNS),$(CROSSINGS)/$(call crossing_name,$(run)).log)
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch code-levels
 
 # One signoff run folder each, so the runs can go in parallel
 $(CROSSINGS)/%.log: $(CROSSING_CONFIG) netlists synth
@@ -48,3 +48,8 @@ mismatch: netlists
 	@mkdir -p $(BUILD)/mismatch
 	signoff sim sweeps/mismatch.toml trim_sweep --corner tt --samples 100 -j $(SWEEP_JOBS) --out $(BUILD)/mismatch/run > $(BUILD)/mismatch/trim_sweep.log 2>&1; \
 	  status=$$?; grep -E '^row ' $(BUILD)/mismatch/trim_sweep.log; exit $$status
+
+code-levels: all
+	@mkdir -p $(BUILD)/code_levels
+	signoff sim signoff/rds.toml code_levels --corner slow,fast,sf,fs -j $(SWEEP_JOBS) --out $(BUILD)/code_levels/run > $(BUILD)/code_levels/code_levels.log 2>&1; \
+	  status=$$?; grep -E '^(row|code_levels) ' $(BUILD)/code_levels/code_levels.log; exit $$status

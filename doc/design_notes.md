@@ -327,3 +327,26 @@ about a tenth of the time.
   signoff/pending.
 - **Last CI time.** The clean-clone CI run of a111b8e, with the same benches as 1a2ed46, passed in 2222 s. Its
   runs add up to about 273 CPU minutes, and the macro bench, its longest run, took 23.8 minutes.
+- **Operating point in every bisection trial.** Timing each tran line of droop_min at tt showed that every
+  trial paid about 680 iterations for its operating point, which needs dynamic gmin stepping here, against
+  about 500 for a trial that does not move the code and 2200 to 3300 for one that does. A trial now stops at
+  a `stop when` breakpoint once the flag on tap 7 passes 0.6 V, half the rest supply and so above half of any
+  drooped one. Only the trials that do not move the code run their whole 150 ns. The bisection also starts at
+  125 mV and tries 250 mV only when 125 mV does not move the code, which saves one trial. The trials went from
+  85 to 39 s and the figures stayed at 80.08 mV at tt and 78.13 mV at slow, as in the CI run of a111b8e
+  (`signoff sim signoff/rds.toml droop_min --corner tt --samples 0`, then `--corner slow`). A bare `op`
+  with itl1 between 20 and 1000 still took the same 678 iterations, and with `noopiter` 561.
+- **Code levels at one corner.** The code levels carry no limit, and code_levels took about 24 CPU minutes in
+  the CI run of a111b8e. Its rows now run at tt in CI, and `make code-levels` runs slow, fast, sf and fs.
+  Its run gave these levels, and at slow it stopped with 'timestep too small' at 23.6121 us as before.
+
+  | Corner | Tap 7, 6, 5, 4 (droop) | Tap 8, 9, 10 (overshoot) |
+  |---|---|---|
+  | fast | 60, 204, 340, 476 mV | 100, 252, 420 mV |
+  | sf | 84, 252, 380, 588 mV | 92, 252, 420 mV |
+  | fs | 84, 228, 380, 532 mV | 92, 252, 420 mV |
+  | slow | no value | no value |
+
+- **Row order.** signoff starts the runs in the order of the rows, and in the CI run of a111b8e the five
+  code_levels runs started last and ran alone for the last five minutes. The project's own rows now list the
+  longest runs first.
