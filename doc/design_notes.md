@@ -335,7 +335,8 @@ about a tenth of the time.
   125 mV and tries 250 mV only when 125 mV does not move the code, which saves one trial. The trials went from
   85 to 39 s and the figures stayed at 80.08 mV at tt and 78.13 mV at slow, as in the CI run of a111b8e
   (`signoff sim signoff/rds.toml droop_min --corner tt --samples 0`, then `--corner slow`). A bare `op`
-  with itl1 between 20 and 1000 still took the same 678 iterations, and with `noopiter` 561.
+  took 678 iterations at the default settings and at itl1=20, 1578 at itl1=1000 and 561 with `noopiter`, so
+  the operating point stays as it is.
 - **Code levels at one corner.** The code levels carry no limit, and code_levels took about 24 CPU minutes in
   the CI run of a111b8e. Its rows now run at tt in CI, and `make code-levels` runs slow, fast, sf and fs.
   Its run gave these levels, and at slow it stopped with 'timestep too small' at 23.6121 us as before.
@@ -348,5 +349,5 @@ about a tenth of the time.
   | slow | no value | no value |
 
 - **Row order.** signoff starts the runs in the order of the rows, and in the CI run of a111b8e the five
-  code_levels runs started last and ran alone for the last five minutes. The project's own rows now list the
+  code_levels runs started last, and for the last four minutes they and one pd_current run held the cores. The project's own rows now list the
   longest runs first.
