@@ -98,21 +98,8 @@ save xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state
 save xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0
 save xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready xtop.xlogic.xkeep.sync_0
 
-* totals live in the const plot, since vectors made after a tran vanish with the next one
-setplot const
-let trim_errors = 0
-let cal_ok_errors = 0
-let rises = 0
-let force_errors = 0
-let measure_failures = 0
-let dip_mv = 0
-let charge_ns = 0
-let release_ns = 0
-let release_sw_v = 0
-let peak_mv = 0
-let unset = 1e30
-
 * FINISH; CHECK at the last count with valid high; unpowered domain for the inrush
+setplot const
 compose case_powered values 1 1 0
 compose case_state values 10 2 0
 compose case_count values 0 15 0
@@ -121,130 +108,114 @@ compose case_ready values 1 1 0
 compose case_stop values 200e-9 200e-9 120e-9
 * kept pins trim0 trim1 trim2 trim3 cal_ok: trim 11, cal_ok 1
 compose pin_expect values 1 1 0 1 1
+let unset = 1e30
 let case_k = @vcase[dc]
-let case_end = case_k + 1
+let case_p = case_powered[case_k]
+let case_s = case_state[case_k]
+let case_c = case_count[case_k]
+let case_v = case_valid[case_k]
+let case_r = case_ready[case_k]
+let stop = case_stop[case_k]
+alterparam powered = $&case_p
+alterparam state = $&case_s
+alterparam count = $&case_c
+alterparam valid = $&case_v
+alterparam ready_bit = $&case_r
+reset
+tran 0.5n $&stop
+
+let m_level = unset
+meas tran m_level avg v(vdd) from=4n to=13n
+let half = m_level/2
+let low_limit = 0.2*m_level
+let high_limit = 0.8*m_level
+let m_vdd_min = unset
+meas tran m_vdd_min min v(vdd) from=13.8n to=$&stop
+let m_pd_fall = unset
+meas tran m_pd_fall when v(pd)=$&half fall=1
+let m_release = unset
+meas tran m_release when v(xtop.xlogic.awake)=$&half rise=1
+let measure_failures = (m_level eq unset) + (m_vdd_min eq unset) + (m_pd_fall eq unset) + (m_release eq unset)
+let dip_mv = (m_level - m_vdd_min)*1e3
+let release_ns = (m_release - m_pd_fall)*1e9
+
+* the kept pins must stay near their rails for the whole run
+let trim_errors = 0
+let cal_ok_errors = 0
 let pin_k = 0
-let flop_k = 0
-
-while case_k lt case_end
-  let case_p = case_powered[case_k]
-  let case_s = case_state[case_k]
-  let case_c = case_count[case_k]
-  let case_v = case_valid[case_k]
-  let case_r = case_ready[case_k]
-  let stop = case_stop[case_k]
-  alterparam powered = $&case_p
-  alterparam state = $&case_s
-  alterparam count = $&case_c
-  alterparam valid = $&case_v
-  alterparam ready_bit = $&case_r
-  reset
-  tran 0.5n $&stop
-
-  let m_level = unset
-  meas tran m_level avg v(vdd) from=4n to=13n
-  let half = m_level/2
-  let low_limit = 0.2*m_level
-  let high_limit = 0.8*m_level
-  let m_vdd_min = unset
-  meas tran m_vdd_min min v(vdd) from=13.8n to=$&stop
-  let m_pd_fall = unset
-  meas tran m_pd_fall when v(pd)=$&half fall=1
-  let m_release = unset
-  meas tran m_release when v(xtop.xlogic.awake)=$&half rise=1
-  let m_check = (m_level eq unset) + (m_vdd_min eq unset) + (m_pd_fall eq unset) + (m_release eq unset)
-  let const.measure_failures = measure_failures + m_check
-  let dip = (m_level - m_vdd_min)*1e3
-  if dip gt dip_mv
-    let const.dip_mv = dip
-  end
-  let release = (m_release - m_pd_fall)*1e9
-  if release gt release_ns
-    let const.release_ns = release
-  end
-
-  * the kept pins must stay near their rails for the whole run
-  let const.pin_k = 0
-  foreach pin trim0 trim1 trim2 trim3 cal_ok
-    let m_low = unset
-    let m_high = unset
-    meas tran m_low min v($pin) from=0 to=$&stop
-    meas tran m_high max v($pin) from=0 to=$&stop
-    let const.measure_failures = measure_failures + (m_low eq unset) + (m_high eq unset)
-    if pin_expect[pin_k] eq 1
-      let bad = m_low lt high_limit
-    else
-      let bad = m_high gt low_limit
-    end
-    if pin_k lt 4
-      let const.trim_errors = trim_errors + bad
-    else
-      let const.cal_ok_errors = cal_ok_errors + bad
-    end
-    let const.pin_k = pin_k + 1
-  end
-
-  * ready and the flags must not rise
-  let case_rises = 0
-  foreach pin ready droop over
-    let m_high = unset
-    meas tran m_high max v($pin) from=0 to=$&stop
-    let const.measure_failures = measure_failures + (m_high eq unset)
-    let case_rises = case_rises + (m_high gt half)
-    if m_high*1e3 gt peak_mv
-      let const.peak_mv = m_high*1e3
-    end
-  end
-  let const.rises = rises + case_rises
-
-  * the forced states must be there at the start, or the case proves nothing
-  let flop_expect = vector(10)
-  let flop_expect[0] = floor(case_s/8) - 2*floor(case_s/16)
-  let flop_expect[1] = floor(case_s/4) - 2*floor(case_s/8)
-  let flop_expect[2] = floor(case_s/2) - 2*floor(case_s/4)
-  let flop_expect[3] = case_s - 2*floor(case_s/2)
-  let flop_expect[4] = floor(case_c/8) - 2*floor(case_c/16)
-  let flop_expect[5] = floor(case_c/4) - 2*floor(case_c/8)
-  let flop_expect[6] = floor(case_c/2) - 2*floor(case_c/4)
-  let flop_expect[7] = case_c - 2*floor(case_c/2)
-  let flop_expect[8] = case_v
-  let flop_expect[9] = case_r
-  let const.flop_k = 0
-  let case_force = 0
-  foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0 xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0 xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready
-    let start = v($node)[0]
-    if flop_expect[flop_k] eq 1
-      let case_force = case_force + (start lt high_limit)
-    else
-      let case_force = case_force + (start gt low_limit)
-    end
-    let const.flop_k = flop_k + 1
-  end
-  let case_force = case_force + (v(xtop.xlogic.xkeep.sync_0)[0] gt low_limit) + (v(xtop.xlogic.awake)[0] gt low_limit)
-  if case_p eq 1
-    let case_force = case_force + (v(xtop.vdd_sw)[0] lt 0.99*m_level)
+foreach pin trim0 trim1 trim2 trim3 cal_ok
+  let m_low = unset
+  let m_high = unset
+  meas tran m_low min v($pin) from=0 to=$&stop
+  meas tran m_high max v($pin) from=0 to=$&stop
+  let measure_failures = measure_failures + (m_low eq unset) + (m_high eq unset)
+  if pin_expect[pin_k] eq 1
+    let bad = m_low lt high_limit
   else
-    let case_force = case_force + (v(xtop.vdd_sw)[0] gt 0.01*m_level)
+    let bad = m_high gt low_limit
   end
-  let const.force_errors = force_errors + case_force
-
-  let m_sw = unset
-  meas tran m_sw find v(xtop.vdd_sw) at=$&m_release
-  let const.measure_failures = measure_failures + (m_sw eq unset)
-
-  * vdd_sw charge time, in the unpowered case
-  if case_p eq 0
-    let m_charge = unset
-    let sw_ninety = 0.9*m_level
-    meas tran m_charge when v(xtop.vdd_sw)=$&sw_ninety rise=1
-    let const.measure_failures = measure_failures + (m_charge eq unset)
-    let const.charge_ns = (m_charge - m_pd_fall)*1e9
-    let const.release_sw_v = m_sw
+  if pin_k lt 4
+    let trim_errors = trim_errors + bad
+  else
+    let cal_ok_errors = cal_ok_errors + bad
   end
+  let pin_k = pin_k + 1
+end
 
-  let case_n = case_k + 1
-  echo "case $&case_n: dip $&dip mV, release $&release ns after pd, vdd_sw $&m_sw V at release, $&case_rises rises, $&case_force forcing errors"
-  let const.case_k = case_k + 1
+* ready and the flags must not rise
+let rises = 0
+let peak_mv = 0
+foreach pin ready droop over
+  let m_high = unset
+  meas tran m_high max v($pin) from=0 to=$&stop
+  let measure_failures = measure_failures + (m_high eq unset)
+  let rises = rises + (m_high gt half)
+  if m_high*1e3 gt peak_mv
+    let peak_mv = m_high*1e3
+  end
+end
+
+* the forced states must be there at the start, or the case proves nothing
+let flop_expect = vector(10)
+let flop_expect[0] = floor(case_s/8) - 2*floor(case_s/16)
+let flop_expect[1] = floor(case_s/4) - 2*floor(case_s/8)
+let flop_expect[2] = floor(case_s/2) - 2*floor(case_s/4)
+let flop_expect[3] = case_s - 2*floor(case_s/2)
+let flop_expect[4] = floor(case_c/8) - 2*floor(case_c/16)
+let flop_expect[5] = floor(case_c/4) - 2*floor(case_c/8)
+let flop_expect[6] = floor(case_c/2) - 2*floor(case_c/4)
+let flop_expect[7] = case_c - 2*floor(case_c/2)
+let flop_expect[8] = case_v
+let flop_expect[9] = case_r
+let flop_k = 0
+let force_errors = 0
+foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0 xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0 xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready
+  let start = v($node)[0]
+  if flop_expect[flop_k] eq 1
+    let force_errors = force_errors + (start lt high_limit)
+  else
+    let force_errors = force_errors + (start gt low_limit)
+  end
+  let flop_k = flop_k + 1
+end
+let force_errors = force_errors + (v(xtop.xlogic.xkeep.sync_0)[0] gt low_limit) + (v(xtop.xlogic.awake)[0] gt low_limit)
+if case_p eq 1
+  let force_errors = force_errors + (v(xtop.vdd_sw)[0] lt 0.99*m_level)
+else
+  let force_errors = force_errors + (v(xtop.vdd_sw)[0] gt 0.01*m_level)
+end
+
+let m_sw = unset
+meas tran m_sw find v(xtop.vdd_sw) at=$&m_release
+let measure_failures = measure_failures + (m_sw eq unset)
+
+* vdd_sw charge time, in the unpowered case
+if case_p eq 0
+  let m_charge = unset
+  let sw_ninety = 0.9*m_level
+  meas tran m_charge when v(xtop.vdd_sw)=$&sw_ninety rise=1
+  let measure_failures = measure_failures + (m_charge eq unset)
+  let charge_ns = (m_charge - m_pd_fall)*1e9
 end
 
 let errors = trim_errors + cal_ok_errors + rises + force_errors + measure_failures
@@ -256,10 +227,10 @@ echo "measure_failures = $&measure_failures"
 echo "errors = $&errors"
 echo "dip_mv = $&dip_mv"
 echo "peak_mv = $&peak_mv"
+echo "release_ns = $&release_ns"
+echo "release_sw_v = $&m_sw"
 if case_p eq 0
   echo "charge_ns = $&charge_ns"
 end
-echo "release_ns = $&release_ns"
-echo "release_sw_v = $&release_sw_v"
 .endc
 .end

@@ -33,7 +33,7 @@ resistor bodies merged). The core benches, power_up and pd_current run the synth
 transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
 wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches
 (bcmp_track, trim_sweep) simulate the schematic cell alone. The figures below come from the clean-clone CI run
-of ea01e6d (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
+of 050bcc3 (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
 only the pending rows failing, the core's SIGNOFF PASS), unless the last column names another run. Rows at
 every corner give tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says
 otherwise.
@@ -62,9 +62,10 @@ otherwise.
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
 
-code_levels stops with 'timestep too small' at slow, so its rows have no value there. These are stretch rows, so
-signoff prints the missing value in a note and nothing fails under it. After that CI run each power_up corner became three runs, one a case, which
-gave the same row figures at slow (`signoff sim signoff/rds.toml power_up --corner slow`). The crossings are in
+The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four corners.
+There code_levels stops with 'timestep too small' at slow, so the slow levels have no value (doc/design_notes.md,
+Benches). power_up simulates one case a run, and after the CI run its deck lost its loop over the cases, with
+the same figures at slow (`signoff sim signoff/rds.toml power_up --corner slow`). The crossings are in
 doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and they stand
 in signoff/pending with the other open items.
 
@@ -81,10 +82,11 @@ failed is on the list of open items in signoff/pending.
 | `make layout`, `make extracted` | Draws the core in Magic into build/layout and extracts it, with the resistor bodies merged |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
+| `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of a111b8e took 2222 s
-(37 minutes) on 8 cores, over the 30 minutes that it aims at. Its longest run was the macro bench at 23.8
-minutes, and its runs add up to about 273 CPU minutes. This is listed in signoff/pending.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 050bcc3 took 1348 s
+(22.5 minutes) on 8 cores, within the 30 minutes that it aims at. Its longest run was the macro bench at 17.9
+minutes, and its runs add up to about 168 CPU minutes.
 
 ## Files
 

@@ -334,7 +334,8 @@ about a tenth of the time.
   drooped one. Only the trials that do not move the code run their whole 150 ns. The bisection also starts at
   125 mV and tries 250 mV only when 125 mV does not move the code, which saves one trial. The trials went from
   85 to 39 s and the figures stayed at 80.08 mV at tt and 78.13 mV at slow, as in the CI run of a111b8e
-  (`signoff sim signoff/rds.toml droop_min --corner tt --samples 0`, then `--corner slow`). A bare `op`
+  (`signoff sim signoff/rds.toml droop_min --corner tt --samples 0`, then `--corner slow`). In the clean-clone
+  CI run of 050bcc3 all 35 runs, corners and draws, gave the same droop_mv and pretrim_mv as in that of a111b8e. A bare `op`
   took 678 iterations at the default settings and at itl1=20, 1578 at itl1=1000 and 561 with `noopiter`, so
   the operating point stays as it is.
 - **Code levels at one corner.** The code levels carry no limit, and code_levels took about 24 CPU minutes in
@@ -351,3 +352,7 @@ about a tenth of the time.
 - **Row order.** signoff starts the runs in the order of the rows, and in the CI run of a111b8e the five
   code_levels runs started last, and for the last four minutes they and one pd_current run held the cores. The project's own rows now list the
   longest runs first.
+- **CI time within 30 minutes.** The clean-clone CI run of 050bcc3 passed in 1348 s. Its runs add up to about
+  168 CPU minutes, droop_min 51.8 of them over 35 runs, power_up 20.1 over six and the macro bench 17.9 in its
+  one run, which is the longest. The macro bench is the same as in the run of a111b8e, where it took 23.8
+  minutes, so the machine was also less loaded or faster in this run.
