@@ -325,7 +325,7 @@ about a tenth of the time.
   minutes, and the macro bench 26.6 in its one run, which is now the longest. Under 30 minutes needs both
   fewer CPU minutes in all and a cheaper macro bench on a loaded machine, so ci_time stays in
   signoff/pending.
-- **Last CI time.** The clean-clone CI run of a111b8e, with the same benches as 1a2ed46, passed in 2222 s. Its
+- **CI time of a111b8e.** The clean-clone CI run of a111b8e, with the same benches as 1a2ed46, passed in 2222 s. Its
   runs add up to about 273 CPU minutes, and the macro bench, its longest run, took 23.8 minutes.
 - **Operating point in every bisection trial.** Timing each tran line of droop_min at tt showed that every
   trial paid about 680 iterations for its operating point, which needs dynamic gmin stepping here, against
