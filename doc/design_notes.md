@@ -356,3 +356,5 @@ about a tenth of the time.
   168 CPU minutes, droop_min 51.8 of them over 35 runs, power_up 20.1 over six and the macro bench 17.9 in its
   one run, which is the longest. The macro bench is the same as in the run of a111b8e, where it took 23.8
   minutes, so the machine was also less loaded or faster in this run.
+  The clean-clone CI run of 964d8ca, where power_up takes its one case without a loop, passed in 1328 s with
+  every figure as in the run of 050bcc3.
