@@ -20,7 +20,6 @@ let high = 0
 let size = 0
 let moved = 0
 let rest_high = 0
-let top_done = 0
 let stop_at = 0
 alterparam step_at = 20n
 while pass lt 2
@@ -35,7 +34,6 @@ while pass lt 2
   let const.low = 0
   let const.high = 0.25
   let const.size = 0.125
-  let const.top_done = 0
   while (high - low) gt 1m
     alterparam step_size = $&size
     reset
@@ -71,17 +69,15 @@ while pass lt 2
       else
         let const.low = size
       end
-      if size eq 0.25
-        let const.top_done = 1
-        if not moved
-          echo "code does not move at 250 mV, pass $&pass"
-          let const.low = high
-        end
+      if (size eq 0.25) and (not moved)
+        echo "code does not move at 250 mV, pass $&pass"
+        let const.low = high
       end
     end
-    let const.size = (low + high)/2
-    if (low eq 0.125) and (not top_done)
+    if (size eq 0.125) and (not moved)
       let const.size = 0.25
+    else
+      let const.size = (low + high)/2
     end
   end
   let const.result[pass] = high/1m
