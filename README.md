@@ -62,10 +62,11 @@ otherwise.
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
 
-The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four corners.
-There code_levels stops with 'timestep too small' at slow, so the slow levels have no value (doc/design_notes.md,
-Benches). The crossings are in doc/design_notes.md. The model, the logic's self-checking bench and its flow are not built yet, and they stand
-in signoff/pending with the other open items.
+The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four
+corners. There code_levels stops with 'timestep too small' at slow, so the slow levels have no value
+(doc/design_notes.md, Benches). The crossings are in doc/design_notes.md. The model, the logic's
+self-checking bench and its flow are not built yet, and they stand in signoff/pending with the other open
+items.
 
 ## Running it
 

@@ -327,17 +327,27 @@ about a tenth of the time.
   signoff/pending.
 - **CI time of a111b8e.** The clean-clone CI run of a111b8e, with the same benches as 1a2ed46, passed in 2222 s. Its
   runs add up to about 273 CPU minutes, and the macro bench, its longest run, took 23.8 minutes.
-- **Operating point in every bisection trial.** Timing each tran line of droop_min at tt showed that every
-  trial paid about 680 iterations for its operating point, which needs dynamic gmin stepping here, against
-  about 500 for a trial that does not move the code and 2200 to 3300 for one that does. A trial now stops at
-  a `stop when` breakpoint once the flag on tap 7 passes 0.6 V, half the rest supply and so above half of any
-  drooped one. Only the trials that do not move the code run their whole 150 ns. The bisection also starts at
-  125 mV and tries 250 mV only when 125 mV does not move the code, which saves one trial. The trials went from
-  85 to 39 s and the figures stayed at 80.08 mV at tt and 78.13 mV at slow, as in the CI run of a111b8e
+- **Operating point in every bisection trial.** A copy of droop_min's run deck at tt, with `rusage` after each
+  tran line, showed that each bisection trial paid about 680 iterations for its operating point, which needs
+  dynamic gmin stepping here. A trial that does not move the code took about 1200 iterations in all, and one
+  that does took 2200 to 3300. A trial now stops at a `stop when` breakpoint once the flag on tap 7 passes
+  0.6 V, half the rest supply and so above half of any drooped one. Only the trials that do not move the code
+  run their whole 150 ns. The bisection also starts at 125 mV and tries 250 mV only when 125 mV does not move
+  the code, which saves one trial. In the same kind of copy the trials took 85 s before and 39 s after. The
+  figures stayed at 80.08 mV at tt and 78.13 mV at slow, as in the CI run of a111b8e
   (`signoff sim signoff/rds.toml droop_min --corner tt --samples 0`, then `--corner slow`). In the clean-clone
-  CI run of 050bcc3 all 35 runs, corners and draws, gave the same droop_mv and pretrim_mv as in that of a111b8e. A bare `op`
-  took 678 iterations at the default settings and at itl1=20, 1578 at itl1=1000 and 561 with `noopiter`, so
-  the operating point stays as it is.
+  CI run of 050bcc3 all 35 runs, corners and draws, gave the same droop_mv and pretrim_mv as in that of
+  a111b8e. A bare `op` took 678 iterations at the default settings and at itl1=20, 1578 at itl1=1000 and 561
+  with `noopiter`, so the operating point stays as it is.
+- **Breakpoint lost at reset.** A first try set the `stop when` breakpoint once, before the loop of trials.
+  After the next `reset` it no longer fired, and the 250 mV trial ran its whole 170 ns. The deck now sets
+  the breakpoint and its `save` after each `reset` and clears both with `delete all` after the trial, since
+  `delete all` takes the saves with the breakpoints.
+- **Tolerances in the trim sweep.** On a copy of the sweep at tt, reltol 1e-3 stopped with 'timestep too
+  small' at 1.80 us at a node of the trim0 driver. A charge tolerance of 1e-15 took the sweep from 10585 to
+  7924 iterations and 1e-14 to 5747, with the same window (codes 5 to 11). The sweep stays at 1e-16, since
+  the default (1e-14) stopped some bisection draws before, and trying 1e-15 on every bench and draw would
+  cost a whole CI run. An `option` line in the control block took effect only when it came after `reset`.
 - **Code levels at one corner.** The code levels carry no limit, and code_levels took about 24 CPU minutes in
   the CI run of a111b8e. Its rows now run at tt in CI, and `make code-levels` runs slow, fast, sf and fs.
   Its run gave these levels, and at slow it stopped with 'timestep too small' at 23.6121 us as before.
