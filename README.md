@@ -33,7 +33,7 @@ resistor bodies merged). The core benches, power_up and pd_current run the synth
 transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
 wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches
 (bcmp_track, trim_sweep) simulate the schematic cell alone. The figures below come from the clean-clone CI run
-of 964d8ca (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
+of e9488b6 (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
 only the pending rows failing, the core's SIGNOFF PASS), unless the last column names another run. Rows at
 every corner give tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says
 otherwise.
@@ -83,9 +83,9 @@ failed is on the list of open items in signoff/pending.
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 | `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 964d8ca took 1328 s
-(22 minutes) on 8 cores, within the 30 minutes that it aims at. Its longest run was the macro bench at 17.3
-minutes, and its runs add up to about 165 CPU minutes.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of e9488b6 took 1301 s
+(22 minutes) on 8 cores, within the 30 minutes that it aims at. Its longest run was the macro bench at 17.5
+minutes, and its runs add up to about 162 CPU minutes.
 
 ## Files
 

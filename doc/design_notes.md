@@ -367,4 +367,6 @@ about a tenth of the time.
   one run, which is the longest. The macro bench is the same as in the run of a111b8e, where it took 23.8
   minutes, so the machine was also less loaded or faster in this run.
   The clean-clone CI run of 964d8ca, where power_up takes its one case without a loop, passed in 1328 s with
-  every figure as in the run of 050bcc3.
+  every figure as in the run of 050bcc3. The clean-clone CI run of e9488b6, with droop_min's 250 mV trial
+  following from the last trial, passed in 1301 s with every figure the same again, about 162 CPU minutes,
+  and the macro bench the longest run at 17.5 minutes.
