@@ -34,14 +34,13 @@ signoff: all
 
 pending:
 	@echo "Open items (signoff/pending)"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The open items print whatever the sign-off gives, and its exit status is the target's
 test: all
-	$(MAKE) logic-test
 	$(MAKE) unit
 	@$(MAKE) signoff; status=$$?; $(MAKE) pending; exit $$status
 

@@ -31,28 +31,26 @@ define need_tool
 @command -v $(1) >/dev/null || { echo "$(1) not found" >&2; exit 1; }
 endef
 
-# Directed bench, on the kit's models of the cells that rds_keep instantiates. Icarus prints a
-# 'sorry' for each edge-sensitive ifnone path in the kit's specify blocks, which it ignores.
-$(BUILD)/ctrl/rds_ctrl_tb.vvp: tests/ctrl/rds_ctrl_tb.sv $(LOGIC_RTL)
+# Logic bench around the core model and the reset test of the synthesised logic (tests/logic/run.sh),
+# with rds_keep on the kit's cell models. The bench deposits into every register of rds_ctrl, as many
+# bits as the netlist has flops and latches.
+logic-test: $(BUILD)/synth/rds_ctrl.v
 	$(call need_tool,iverilog)
-	@mkdir -p $(@D)
-	@for file in $(STDCELL_VERILOG); do test -f $$file || { echo "$$file not found" >&2; exit 1; }; done
-	iverilog -g2012 -Wall -o $@ $^ $(addprefix -l ,$(STDCELL_VERILOG)) 2> $(BUILD)/ctrl/compile.log; \
-	  status=$$?; grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' \
-	  $(BUILD)/ctrl/compile.log >&2; test $$status -eq 0
-
-# The bench deposits into every register of rds_ctrl, as many bits as the netlist has flops and latches
-logic-test: $(BUILD)/ctrl/rds_ctrl_tb.vvp $(BUILD)/synth/rds_ctrl.v
 	$(call need_tool,vvp)
-	vvp -n $< > $(BUILD)/ctrl/rds_ctrl_tb.log; status=$$?; \
-	  cat $(BUILD)/ctrl/rds_ctrl_tb.log; \
-	  test $$status -eq 0 || { echo "vvp exited with $$status" >&2; exit 1; }
-	@! grep -q '^FAIL' $(BUILD)/ctrl/rds_ctrl_tb.log
-	@grep -Eq '^RESULT checks [1-9][0-9]* failures 0$$' $(BUILD)/ctrl/rds_ctrl_tb.log
+	@mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic sh tests/logic/run.sh > $(BUILD)/logic/run.log; status=$$?; \
+	  cat $(BUILD)/logic/run.log; \
+	  test $$status -eq 0 || { echo "tests/logic/run.sh exited with $$status" >&2; exit 1; }
+	@! grep -q '^FAIL' $(BUILD)/logic/run.log
+	@grep -Eq '^RESULT checks [1-9][0-9]* failures 0$$' $(BUILD)/logic/run.log
+	@grep -qx 'failures = 0' $(BUILD)/logic/run.log
+	@grep -qx 'unknowns = 0' $(BUILD)/logic/run.log
 	@registers=$$(grep -Ec '^ *sg13g2_(df|sdf|dl)[a-z0-9_]* ' $(BUILD)/synth/rds_ctrl.v); \
-	  deposited=$$(sed -n 's/^DEPOSIT bits \([0-9]*\)$$/\1/p' $(BUILD)/ctrl/rds_ctrl_tb.log); \
-	  test -n "$$deposited" -a "$$deposited" = "$$registers" || \
-	  { echo "bench deposits into $$deposited bits, rds_ctrl has $$registers flops and latches" >&2; exit 1; }
+	  for log in $(BUILD)/logic/bench/case_*.log; do \
+	    deposited=$$(sed -n 's/^DEPOSIT bits \([0-9]*\)$$/\1/p' $$log); \
+	    test -n "$$deposited" -a "$$deposited" = "$$registers" || \
+	    { echo "$$log: bench deposits into $$deposited bits, rds_ctrl has $$registers flops and latches" >&2; exit 1; }; \
+	  done
 
 logic-unit:
 	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py

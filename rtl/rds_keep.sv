@@ -37,6 +37,10 @@ module rds_keep (
   logic       sync_reset_n;
   logic [1:0] sync;
   logic       asleep;
+  logic       asleep_data;
+  logic       asleep_therm;
+  logic       asleep_pins;
+  logic       bank_reset_n;
   logic       bank0_gate_n;
   logic       bank1_gate_n;
   logic       select_gate_n;
@@ -60,11 +64,17 @@ module rds_keep (
 
   assign awake = sync[1];
 
+  // The kit's Liberty allows a fanout of 8, so asleep reaches its 22 clamps through three buffers
+  // and rst_n reaches the eight bank latches through one
   (* keep *) sg13g2_inv_1 asleep_driver (.Y(asleep), .A(awake));
+  (* keep *) sg13g2_buf_1 asleep_data_buffer (.X(asleep_data), .A(asleep));
+  (* keep *) sg13g2_buf_1 asleep_therm_buffer (.X(asleep_therm), .A(asleep));
+  (* keep *) sg13g2_buf_1 asleep_pins_buffer (.X(asleep_pins), .A(asleep));
+  (* keep *) sg13g2_buf_1 bank_reset_buffer (.X(bank_reset_n), .A(rst_n));
 
   // Strobe clamps, high (hold) while asleep. The strobes close the latches through awake directly,
-  // while the data clamps act only after the asleep inverter, so a pd edge during a write cannot
-  // change the data before the latch is shut.
+  // while the data clamps act only after the asleep inverter and its buffer, so a pd edge during a
+  // write cannot change the data before the latch is shut.
   (* keep *) sg13g2_nand2_1 bank0_clamp (.Y(bank0_gate_n), .A(bank0_load), .B(awake));
   (* keep *) sg13g2_nand2_1 bank1_clamp (.Y(bank1_gate_n), .A(bank1_load), .B(awake));
   (* keep *) sg13g2_nand2_1 select_clamp (.Y(select_gate_n), .A(select_load), .B(awake));
@@ -73,17 +83,17 @@ module rds_keep (
 
   // Data clamps, low while asleep, which is also the latches' low-leakage input
   for (genvar i = 0; i < 4; i++) begin : data_clamp
-    (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep));
+    (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep_data));
   end
 
-  (* keep *) sg13g2_nor2_1 select_data_clamp (.Y(select_data), .A(select_data_n), .B(asleep));
+  (* keep *) sg13g2_nor2_1 select_data_clamp (.Y(select_data), .A(select_data_n), .B(asleep_data));
 
   // Kept state
   for (genvar i = 0; i < 4; i++) begin : bank
     (* keep *) sg13g2_dllrq_1 bank0_latch (.Q(bank0[i]), .D(bank_data[i]), .GATE_N(bank0_gate_n),
-                                           .RESET_B(rst_n));
+                                           .RESET_B(bank_reset_n));
     (* keep *) sg13g2_dllrq_1 bank1_latch (.Q(bank1[i]), .D(bank_data[i]), .GATE_N(bank1_gate_n),
-                                           .RESET_B(rst_n));
+                                           .RESET_B(bank_reset_n));
   end
 
   (* keep *) sg13g2_dllrq_1 select_latch (.Q(select), .D(select_data), .GATE_N(select_gate_n),
@@ -105,19 +115,19 @@ module rds_keep (
 
   // Output clamps, low while asleep
   for (genvar i = 0; i < 7; i++) begin : therm_clamp
-    (* keep *) sg13g2_nor2_1 clamp (.Y(therm[i]), .A(qb[i]), .B(asleep));
+    (* keep *) sg13g2_nor2_1 clamp (.Y(therm[i]), .A(qb[i]), .B(asleep_therm));
   end
 
   for (genvar i = 0; i < 4; i++) begin : core_trim_clamp
-    (* keep *) sg13g2_nor2_1 clamp (.Y(core_trim[i]), .A(core_trim_n[i]), .B(asleep));
+    (* keep *) sg13g2_nor2_1 clamp (.Y(core_trim[i]), .A(core_trim_n[i]), .B(asleep_pins));
   end
 
   for (genvar i = 0; i < 3; i++) begin : code_clamp
-    (* keep *) sg13g2_nor2_1 clamp (.Y(code[i]), .A(code_n[i]), .B(asleep));
+    (* keep *) sg13g2_nor2_1 clamp (.Y(code[i]), .A(code_n[i]), .B(asleep_pins));
   end
 
-  (* keep *) sg13g2_nor2_1 droop_clamp (.Y(droop), .A(droop_n), .B(asleep));
-  (* keep *) sg13g2_nor2_1 over_clamp (.Y(over), .A(over_n), .B(asleep));
-  (* keep *) sg13g2_nor2_1 ready_clamp (.Y(ready), .A(ready_n), .B(asleep));
+  (* keep *) sg13g2_nor2_1 droop_clamp (.Y(droop), .A(droop_n), .B(asleep_data));
+  (* keep *) sg13g2_nor2_1 over_clamp (.Y(over), .A(over_n), .B(asleep_data));
+  (* keep *) sg13g2_nor2_1 ready_clamp (.Y(ready), .A(ready_n), .B(asleep_data));
 
 endmodule

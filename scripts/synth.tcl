@@ -36,7 +36,7 @@ set instantiated [kit_instances $output.cells]
 synth -top $top -flatten -nofsm
 dfflibmap -liberty $liberty {*}$dont_use_args
 abc -liberty $liberty {*}$dont_use_args
-techmap -map [file join [file dirname [info script]] unbuffer.v]
+techmap -map [file join [file dirname [info script]] unbuffer.v] t:sg13g2_buf_1 a:keep %d
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets -ports -format _

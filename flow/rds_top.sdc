@@ -1,0 +1,58 @@
+# Assembled logic, the three routed blocks with the input buffers, the pd inverter and the clock NAND2
+set period 20.0
+set async_budget 5.0
+set detect_budget 3.0
+set output_budget [expr {0.5 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+
+# Strobe clocks
+# rds_ctrl's flops run on the falling edge of clk, since the clock NAND2 inverts it. Each strobe is
+# high for one period, so after its clamp the latches are open from one falling edge to the next. We
+# make a clock of each clamp's output, so that the latch data is timed against its strobe. rds_ctrl
+# never changes the data on the edge that closes a latch, so the hold check there is conservative.
+foreach clamp {bank0_clamp bank1_clamp select_clamp cal_ok_set_clamp} {
+  create_generated_clock -name $clamp -source [get_ports clk] -edges {2 4 6} \
+    [get_pins logic/keep/$clamp/Y]
+}
+set_propagated_clock [all_clocks]
+
+# awake changes only while every strobe is low, since rds_ctrl is held in reset until awake rises and
+# pd resets rds_ctrl with the synchroniser. We cut its arc through the strobe clamps, so that each
+# strobe clock follows its flop alone.
+set_disable_timing -from B -to Y \
+  [get_cells {logic/keep/bank0_clamp logic/keep/bank1_clamp logic/keep/select_clamp logic/keep/cal_ok_set_clamp}]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {clk rst_n pd cal_start}]
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports qb]
+set_load 0.01 [all_outputs]
+
+# Asynchronous inputs
+# rst_n, pd and cal_start are bounded but not timed against the clock
+set_max_delay $async_budget -ignore_clock_latency -from [get_ports {rst_n pd cal_start}]
+set_false_path -hold -from [get_ports {rst_n pd cal_start}]
+
+# The comparator outputs reach the flag and code pins within the detection budget, and rds_ctrl's
+# synchronisers within the same bound
+set_max_delay $detect_budget -ignore_clock_latency -from [get_ports qb]
+set_false_path -hold -from [get_ports qb]
+
+# Status and trim pins settle within half a period of the falling edge that launches them
+set_output_delay -clock clk -clock_fall -max [expr {$period - $output_budget}] \
+  [get_ports {ready cal_ok trim core_trim}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {ready cal_ok trim core_trim}]
+
+# awake changes only while every strobe is low, so what it launches into the kept latches, through
+# the data clamps, the clear clamp or the cal_ok latch's data, never meets an open latch
+set latches [get_cells -filter "ref_name == sg13g2_dllrq_1" logic/keep/*]
+set_false_path -through [get_pins {logic/keep/asleep_driver/A logic/keep/cal_ok_clear_clamp/B}] \
+  -to $latches
+set_false_path -from [get_clocks clk] -to [get_pins logic/keep/cal_ok_latch/D]
+
+# rds_ctrl raises either cal_ok_set or cal_ok_clear on one start_edge, never both, so a clear never
+# ends as the set strobe closes the cal_ok latch
+set_false_path -hold -through [get_pins logic/keep/cal_ok_clear_clamp/A] \
+  -to [get_pins logic/keep/cal_ok_latch/RESET_B]

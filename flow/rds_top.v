@@ -1,0 +1,36 @@
+// Logic of rds_top as spice/rds_top.spice wires it, the analog core and the header left out
+module rds_top (
+  input        clk,
+  input        rst_n,
+  input        pd,
+  input        cal_start,
+  input  [6:0] qb,
+  output [3:0] core_trim,
+  output [6:0] therm,
+  output [2:0] code,
+  output       droop,
+  output       over,
+  output       ready,
+  output       cal_ok,
+  output [3:0] trim
+);
+
+  wire rst_n_i;
+  wire pd_i;
+  wire cal_start_i;
+  wire pdb_i;
+  wire clk_ctrl;
+
+  sg13g2_buf_1 buf_rst (.X(rst_n_i), .A(rst_n));
+  sg13g2_buf_1 buf_pd (.X(pd_i), .A(pd));
+  sg13g2_buf_1 buf_cal (.X(cal_start_i), .A(cal_start));
+  sg13g2_inv_1 inv_pd (.Y(pdb_i), .A(pd_i));
+  sg13g2_nand2_1 clk_gate (.Y(clk_ctrl), .A(clk), .B(pdb_i));
+
+  rds_logic logic (
+    .clk(clk_ctrl), .rst_n(rst_n_i), .pdb(pdb_i), .cal_start(cal_start_i), .qb(qb),
+    .core_trim(core_trim), .therm(therm), .code(code), .droop(droop), .over(over), .ready(ready),
+    .cal_ok(cal_ok), .trim(trim)
+  );
+
+endmodule

@@ -1,0 +1,126 @@
+// Buffer-comparator cell of the rebound droop sensor: a threshold that follows the rail, and a delay
+// that shortens with overdrive
+`timescale 1ns / 1ps
+
+module rds_cell #(
+  parameter int INDEX = 0
+) (
+  output logic qb
+);
+
+  // Threshold at rest is ratio(trim) vdd, plus the cell's own offset
+  real ratio8 = 0.5;
+  real trim_step = 0.0087;
+  real offset_mv = 0.0;
+
+  // A fast rail step moves the threshold by share dV at once, and the rest follows the VDD/2 node's
+  // resistive settling. The slave's gate couples kick dV onto the tap, which decays with the node.
+  real share = 0.55;
+  real node_tau_ns = 85.0;
+  real kick = 0.01;
+
+  // delay(x) = floor + charge / x at overdrive x, fitted at three overdrives
+  real delay_floor_ns = 1.0;
+  real delay_charge = 0.05;
+
+  real rail;
+  real rest;
+  real threshold;
+  real seen;
+  real overdrive;
+  real overdrive_last;
+  real progress;
+  real horizon_ns;
+  logic above;
+  logic started = 1'b0;
+
+  initial begin
+    void'($value$plusargs("ratio8=%f", ratio8));
+    void'($value$plusargs("trim_step=%f", trim_step));
+    void'($value$plusargs("share=%f", share));
+    void'($value$plusargs("node_tau_ns=%f", node_tau_ns));
+    void'($value$plusargs("kick=%f", kick));
+    void'($value$plusargs("delay_floor_ns=%f", delay_floor_ns));
+    void'($value$plusargs("delay_charge=%f", delay_charge));
+    void'($value$plusargs($sformatf("offset%0d_mv=%%f", INDEX), offset_mv));
+    if (node_tau_ns <= 0.0 || delay_floor_ns < 0.0 || delay_charge <= 0.0)
+      $fatal(1, "rds_cell %0d: node_tau_ns and delay_charge must be positive", INDEX);
+    rail = 0.0;
+    rest = 0.0;
+    above = 1'b0;
+    progress = 0.0;
+    overdrive_last = -1.0;
+    horizon_ns = 1.0;
+    qb = 1'b1;
+  end
+
+  function automatic real ratio(input logic [3:0] code);
+    return ratio8 + (real'(code) - 8.0) * trim_step;
+  endfunction
+
+  function automatic real delay_ns(input real x);
+    return delay_floor_ns + delay_charge / x;
+  endfunction
+
+  task automatic settle(input real vdd, input logic [3:0] trim);
+    rail = vdd;
+    rest = ratio(trim) * vdd;
+    started = 1'b1;
+  endtask
+
+  // Output as the present overdrive gives it, with no delay
+  task automatic decide();
+    above = overdrive > 0.0;
+    progress = 0.0;
+    qb = ~above;
+  endtask
+
+  // One step of h ns. rail and rest are the node's lags of vdd and of ratio(trim) vdd.
+  task automatic advance(input real h, input real vdd, input real tap, input logic parked,
+                         input logic [3:0] trim);
+    real decay;
+    if (!started) begin
+      rail = vdd;
+      rest = ratio(trim) * vdd;
+      started = 1'b1;
+    end
+    decay = $exp(-h / node_tau_ns);
+    if (parked) begin
+      rail = 0.0;
+      rest = 0.0;
+    end else begin
+      rail = vdd + (rail - vdd) * decay;
+      rest = ratio(trim) * vdd + (rest - ratio(trim) * vdd) * decay;
+    end
+    threshold = rest + share * (vdd - rail) + offset_mv * 1e-3;
+    seen = tap + kick * (vdd - rail);
+    overdrive = seen - threshold;
+
+    // The output moves once the time spent at each overdrive adds up to one delay
+    if (parked) begin
+      above = 1'b0;
+      progress = 0.0;
+    end else if ((overdrive > 0.0) != above) begin
+      progress += h / delay_ns(overdrive > 0.0 ? overdrive : -overdrive);
+      if (progress >= 1.0) begin
+        above = ~above;
+        progress = 0.0;
+      end
+    end else
+      progress = 0.0;
+    qb = ~above;
+
+    // Time to the next decision: half the time to the next crossing at the present rate, and while
+    // the output is on its way a twentieth of the delay left, so the flip lands within a few ps
+    horizon_ns = 50.0;
+    if (h > 0.0 && overdrive != overdrive_last)
+      horizon_ns = 0.5 * (overdrive > 0.0 ? overdrive : -overdrive)
+                   / ((overdrive > overdrive_last ? overdrive - overdrive_last
+                                                  : overdrive_last - overdrive) / h);
+    if (progress > 0.0 && 0.05 * (1.0 - progress) * delay_ns(overdrive > 0.0 ? overdrive : -overdrive)
+                          < horizon_ns)
+      horizon_ns = 0.05 * (1.0 - progress) * delay_ns(overdrive > 0.0 ? overdrive : -overdrive);
+    overdrive_last = overdrive;
+  endtask
+
+endmodule

@@ -1,0 +1,133 @@
+// Reset test of the synthesised logic, joined as rds_logic joins it, from every register unknown
+`timescale 1ns / 1ps
+
+module rds_reset_tb;
+
+  localparam real PERIOD = 20.0;
+  localparam int  WAKE_CLOCKS = 162;
+
+  logic       clk_pin = 1'b0;
+  logic       rst_n = 1'bx;
+  logic       pd = 1'bx;
+  logic       cal_start = 1'b0;
+  logic       clk;
+  logic       pdb;
+  logic [6:0] qb;
+
+  always #(PERIOD / 2) clk_pin = ~clk_pin;
+
+  // rds_top's clock NAND2, and the core parked unless pd is low, else at the rest code 3
+  assign clk = ~(clk_pin & ~pd);
+  assign pdb = ~pd;
+  assign qb = pd === 1'b0 ? 7'b000_1111 : 7'h7f;
+
+  logic [6:0] therm;
+  logic [2:0] code;
+  logic       droop;
+  logic       over;
+  logic       ready;
+  logic       cal_ok;
+  logic [3:0] trim;
+  logic [3:0] core_trim;
+  logic       awake;
+  logic       ctrl_rst_n;
+  logic       select;
+  logic [3:0] core_trim_n;
+  logic       ready_n;
+  logic       bank0_load;
+  logic       bank1_load;
+  logic [3:0] bank_data_n;
+  logic       select_load;
+  logic       select_data_n;
+  logic       cal_ok_set;
+  logic       cal_ok_clear;
+  logic [2:0] code_n;
+  logic       droop_n;
+  logic       over_n;
+
+  rds_keep keep (
+    .clk(clk), .rst_n(rst_n), .pdb(pdb),
+    .qb_0(qb[0]), .qb_1(qb[1]), .qb_2(qb[2]), .qb_3(qb[3]), .qb_4(qb[4]), .qb_5(qb[5]), .qb_6(qb[6]),
+    .bank0_load(bank0_load), .bank1_load(bank1_load),
+    .bank_data_n_0(bank_data_n[0]), .bank_data_n_1(bank_data_n[1]), .bank_data_n_2(bank_data_n[2]),
+    .bank_data_n_3(bank_data_n[3]),
+    .select_load(select_load), .select_data_n(select_data_n), .cal_ok_set(cal_ok_set),
+    .cal_ok_clear(cal_ok_clear),
+    .core_trim_n_0(core_trim_n[0]), .core_trim_n_1(core_trim_n[1]), .core_trim_n_2(core_trim_n[2]),
+    .core_trim_n_3(core_trim_n[3]),
+    .ready_n(ready_n), .code_n_0(code_n[0]), .code_n_1(code_n[1]), .code_n_2(code_n[2]),
+    .droop_n(droop_n), .over_n(over_n), .awake(awake), .select(select),
+    .trim_0(trim[0]), .trim_1(trim[1]), .trim_2(trim[2]), .trim_3(trim[3]),
+    .core_trim_0(core_trim[0]), .core_trim_1(core_trim[1]), .core_trim_2(core_trim[2]),
+    .core_trim_3(core_trim[3]),
+    .therm_0(therm[0]), .therm_1(therm[1]), .therm_2(therm[2]), .therm_3(therm[3]),
+    .therm_4(therm[4]), .therm_5(therm[5]), .therm_6(therm[6]),
+    .code_0(code[0]), .code_1(code[1]), .code_2(code[2]),
+    .droop(droop), .over(over), .ready(ready), .cal_ok(cal_ok)
+  );
+
+  sg13g2_buf_2 release_buffer (.X(ctrl_rst_n), .A(awake));
+
+  rds_ctrl ctrl (
+    .clk(clk), .rst_n(ctrl_rst_n), .cal_start(cal_start), .qb3(qb[3]), .qb4(qb[4]),
+    .trim_0(trim[0]), .trim_1(trim[1]), .trim_2(trim[2]), .trim_3(trim[3]), .select(select),
+    .core_trim_n_0(core_trim_n[0]), .core_trim_n_1(core_trim_n[1]), .core_trim_n_2(core_trim_n[2]),
+    .core_trim_n_3(core_trim_n[3]),
+    .ready_n(ready_n), .bank0_load(bank0_load), .bank1_load(bank1_load),
+    .bank_data_n_0(bank_data_n[0]), .bank_data_n_1(bank_data_n[1]), .bank_data_n_2(bank_data_n[2]),
+    .bank_data_n_3(bank_data_n[3]),
+    .select_load(select_load), .select_data_n(select_data_n), .cal_ok_set(cal_ok_set),
+    .cal_ok_clear(cal_ok_clear)
+  );
+
+  rds_encoder encoder (
+    .qb_0(qb[0]), .qb_1(qb[1]), .qb_2(qb[2]), .qb_3(qb[3]), .qb_4(qb[4]), .qb_5(qb[5]), .qb_6(qb[6]),
+    .ready(ready), .code_n_0(code_n[0]), .code_n_1(code_n[1]), .code_n_2(code_n[2]),
+    .droop_n(droop_n), .over_n(over_n)
+  );
+
+  // Every flop and latch of the three netlists, listed by tests/logic/reset.sh
+  task automatic count_registers(output int registers, output int known);
+    registers = 0;
+    known = 0;
+`include "rds_reset_registers.svh"
+  endtask
+
+  function automatic int unknown_bits(input logic [21:0] outputs);
+    int count = 0;
+    for (int i = 0; i < 22; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+        count++;
+    return count;
+  endfunction
+
+  function automatic logic [21:0] outputs();
+    return {therm, code, droop, over, ready, cal_ok, trim, core_trim};
+  endfunction
+
+  initial begin
+    int registers;
+    int known;
+    int start_unknowns;
+    int unknowns;
+    #1;
+    count_registers(registers, known);
+    start_unknowns = unknown_bits(outputs());
+    #(2.5 * PERIOD);
+    pd = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk_pin);
+    #3 rst_n = 1'b1;
+    repeat (3) @(posedge clk_pin);
+    #3 pd = 1'b0;
+    repeat (WAKE_CLOCKS + 8) @(posedge clk_pin);
+    #3;
+    unknowns = unknown_bits(outputs());
+    $display("therm %b code %b droop %b over %b ready %b cal_ok %b trim %b core_trim %b", therm, code,
+             droop, over, ready, cal_ok, trim, core_trim);
+    $display("RESULT registers %0d known_at_start %0d start_unknowns %0d unknowns %0d", registers,
+             known, start_unknowns, unknowns);
+    $finish;
+  end
+
+endmodule

@@ -76,12 +76,15 @@ failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds everything from source, runs the directed logic test and the project's own tests, then `signoff run` on signoff/rds.toml and signoff/rds_core.toml side by side, and prints signoff/pending |
+| `make test` | Builds everything from source, runs the project's own tests, then `signoff run` on signoff/rds.toml and signoff/rds_core.toml side by side, and prints signoff/pending |
 | `make macro` | Runs the whole macro at the typical corner (wake, calibration through the co-simulated logic, droop and overshoot steps) |
 | `make layout`, `make extracted` | Draws the core in Magic into build/layout and extracts it, with the resistor bodies merged |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 | `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
+| `make logic-test` | The logic bench around the model and the reset test of the synthesised logic, as the logic bench of the sign-off runs them |
+| `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly, into build/flow |
+| `make model-records` | The model bench at tt, then the calibration over 1,000 mismatch draws and the droop map on the model, outside CI |
 
 `.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of e9488b6 took 1301 s
 (22 minutes) on 8 cores, within the 30 minutes that it aims at. Its longest run was the macro bench at 17.5
@@ -94,14 +97,16 @@ minutes, and its runs add up to about 162 CPU minutes.
 | xschem/ | Schematics and symbols of rds_bcmp, rds_divider and rds_header, netlisted by xschem into build/ |
 | spice/ | rds_core, rds_top, rds_logic (the synthesised logic of both domains) and its d_cosim stand-in |
 | rtl/ | rds_ctrl, rds_encoder, rds_keep and rds_logic, which joins them, in SystemVerilog |
+| model/ | The real-number model of the core and of the macro, its bench (model/bench.py) and the benches of its records |
+| flow/ | The OpenROAD flow script of the logic, its configuration, constraints and timing of the assembly |
 | layout/ | The Magic script of rds_core, the GDS clean-up and the extraction configuration |
 | benches/ | One ngspice deck for each row, the shared trim search and the core and macro fixtures |
 | scripts/ | Synthesis, the conversion of its netlists to SPICE, the merge of the extracted resistor bodies and the layout plot |
 | signoff/ | The locked limits, the two configurations and the open items |
 | sweeps/ | The configurations of the crossings and of the mismatch record |
 | mk/ | The make rules of the logic, layout, extraction and sweeps |
-| tests/ | The directed logic test, the planted faults and the tests of the project's own scripts |
-| doc/ | The design review table, the design notes and the layout plot |
+| tests/ | The logic bench and reset test, the planted faults and the tests of the project's own scripts |
+| doc/ | The datasheet and its plots, the design review table and the design notes |
 
 ![rds_core layout](doc/rds_core_layout.png)
 

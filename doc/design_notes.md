@@ -370,3 +370,52 @@ about a tenth of the time.
   every figure as in the run of 050bcc3. The clean-clone CI run of e9488b6, with droop_min's 250 mV trial
   following from the last trial, passed in 1301 s with every figure the same again, about 162 CPU minutes,
   and the macro bench the longest run at 17.5 minutes.
+
+## Model
+
+- **Timer that stopped.** The core model's first timer toggled a bit with a delayed nonblocking
+  assignment. When an input change scheduled a second toggle to the same value before the first had
+  landed, the second made no event and the timer chain stopped, so the taps froze after pd fell. Each
+  step now forks a timer of its own, and a timer that an input change has overtaken ends without a step.
+- **Reset at time zero in Icarus.** A bench that starts pd high from time zero never resets the power-up
+  synchroniser, since its always block sees no edge. The model's benches start pd and rst_n unknown and
+  drive them a few ns later.
+- **Cost of a decision.** The model stepped every 20 ps while a cell's output was on its way, about 2000
+  steps for a slow decision near the window edges, and a wake-up with a calibration took 3.9 s in Icarus.
+  The step is now a twentieth of the delay left, which gives the same flip time within a few ps (1.764
+  against 1.760 ns after a 200 mV step at the default parameters) and takes 0.43 s. The logic bench then
+  ran on one core in 68 s, where it had needed every core.
+- **Delay law from the schematic cell.** The first model bench fitted the delay law on the schematic cell,
+  and the model came out 12 to 15% slower than the extracted core at the five corners. The schematic's
+  devices carry the kit's pre_layout estimate of overlap and fringe capacitance, while the extracted core has
+  pre_layout=0 and its real wiring. With pre_layout=1 forced on the extracted core the model agreed within
+  0 to 3%. The bench now fits the delay law on the drawn cell, with tap 7 of the extracted core brought out
+  and held at three overdrives, and the error fell to 0.2 to 1.0% (signoff sim of the model bench at each
+  corner).
+- **Calibration near code 0 at 50 MHz.** The logic bench found that the VDD/2 node is still about 6 mV off
+  one dwell after the trim jumps from 15 to 0, which only code 0 sees. A cell whose threshold at code 0 lies
+  within about 8 mV of its tap then reads valid in the second sweep, and the calibration fails. It fails
+  safely, keeping the old trim, and the jump_residual case of the bench holds that behaviour. A window that
+  starts at code 1 therefore usually fails at 50 MHz.
+
+## Logic flow
+
+- **Fanout of the clamps.** The first flow run of rds_keep left two electrical violations: asleep drove 22
+  clamps and rst_n 11 latches and gates, against the Liberty's fanout limit of 8. The nets are kept, so the
+  flow could not buffer them. rds_keep now drives the clamps through three kit buffers after the asleep
+  inverter and the bank latches' reset through one, and scripts/synth.tcl no longer removes a buffer that the
+  RTL instantiates. The flow's electrical and pulse-width violations now count in flow.violations.
+- **Stock flow and kept cells.** global_connect skips dont_touch cells, so the flow connects the supplies
+  before it marks the kept cells. The clock tree builder tried to buffer the kept latch nets and stopped
+  (ODB-0370), so the strobe clocks are removed before the tree and restored after it. Yosys put buffers on
+  the kept multiplexer outputs until SYNTH_INSBUF was 0, and the flow read a period of 0 from the SDC until
+  ABC_CLOCK_PERIOD_IN_PS was set.
+- **Density rules.** The kit's density rules fail nine times in each block, for metal, TopMetal, Activ and
+  GatPoly density. They hold for a whole chip after its fill, so the flow prints them as kit_density_* and
+  leaves them out of flow.violations.
+- **Tightest hold.** The worst hold slack, 0.041 ns at fast in the assembled netlist, is bank or select data
+  launched by the edge that closes its latch. rds_ctrl never changes the data on that edge, so the check is
+  pessimistic, and we kept it without an exception.
+- **Timing exceptions.** awake is a false path into the kept latches, because it only changes while every
+  strobe is low, and cal_ok_clear has no hold check against the close of the set strobe, because rds_ctrl
+  never raises both on one start edge. Both rest on the RTL's sequences and were not proven formally.
