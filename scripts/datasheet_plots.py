@@ -39,7 +39,7 @@ def run_log(runs, bench, corner):
     """The one log of a bench at a corner among the run folders."""
     found = []
     for run in runs:
-        for folder in Path(run).glob(f"**/spec/{bench}/{corner}*"):
+        for folder in Path(run).glob(f"spec/{bench}/{corner}*"):
             if folder.name != corner and not folder.name.startswith(corner + "_"):
                 continue
             for name in ("run.log", "command.log"):

@@ -28,15 +28,18 @@ release is served after the wake count.
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for an integrator, with its pins,
+timing, power and main curves.
+
 The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
 resistor bodies merged). The core benches, power_up and pd_current run the synthesised encoder and rds_keep at
 transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
 wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches
-(bcmp_track, trim_sweep) simulate the schematic cell alone. The figures below come from the clean-clone CI run
-of e9488b6 (`.ci/run` on a fresh clone of that commit, CI exit 0, the macro's configuration SIGNOFF OPEN with
-only the pending rows failing, the core's SIGNOFF PASS), unless the last column names another run. Rows at
-every corner give tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says
-otherwise.
+(bcmp_track, trim_sweep, noise) simulate the schematic cell alone. The model bench fits the real-number model
+at each corner to the schematic cell and the extracted core and compares its delay with the extracted core's.
+The figures below come from the clean-clone CI run of a10f102 (`.ci/run` on a fresh clone of that commit, CI
+exit 0, both configurations SIGNOFF PASS), unless the last column names another run. Rows at every corner give
+tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says otherwise.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -49,24 +52,34 @@ otherwise.
 | ramp_no_flag | 0 flags | 0 at every corner | CI run |
 | active_current, tt | at most 60 uA | 41.4 uA | CI run |
 | calibration_accepted | 1 | 1 at every corner | CI run |
-| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.40, 3.39 ns, extracted | CI run |
+| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns, extracted | CI run |
 | function_corners | 0 errors | 0 at every corner | CI run |
-| pd_current, fast | at most 1 uA | 0.816 uA (rds_keep 0.630, core 0.132, inputs 0.051, header 0.002) | CI run, with its split run |
+| pd_current, fast | at most 1 uA | 0.856 uA (rds_keep 0.672, core 0.132, inputs 0.050, header 0.002) | CI run, with its split run |
 | power_up, slow and fast | 0 errors | 0 and 0 | CI run |
 | power_up_charge, slow | at most 20 ns | 15.5 ns | CI run |
-| power_up_dip, slow and fast | at most 10 mV | 0.58 and 2.25 mV | CI run |
+| power_up_dip, slow and fast | at most 10 mV | 0.58 and 2.26 mV | CI run |
 | wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | CI run |
 | wake_code, slow | 0 errors | 0 | CI run |
 | function_typ, whole macro | 0 errors | 0, trim 8, cal_ok high, ready 3.24 us after pd fell | CI run |
+| model_agreement, delay error | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33%, model against extracted | CI run |
+| model_tau, fitted time constant | 165 to 500 ns | 326, 493, 187, 362, 273 ns, model fitted to extracted | CI run |
+| logic_bench | 0 failures | 0 of 7922 checks, RTL around the model | CI run |
+| logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run |
+| flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run |
+| flow_setup, slow and fast, 5% derate | at least 0 ns | 0.349 ns | CI run |
+| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.041 ns | CI run |
+| threshold_noise, an estimate from .noise | printed | 232, 203, 297, 198, 276 uV rms, schematic | CI run |
 | code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | CI run, tt |
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
+| calibration over 1,000 draws, model | printed | cal_ok in 100%, smallest droop 78.4 mV mean, 97.7 mV highest | `make model-records` at a10f102 |
 
 The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four
 corners. There code_levels stops with 'timestep too small' at slow, so the slow levels have no value
-(doc/design_notes.md, Benches). The crossings are in doc/design_notes.md. The model, the logic's
-self-checking bench and its flow are not built yet, and they stand in signoff/pending with the other open
-items.
+(doc/design_notes.md, Benches). The crossings, the records on the model and the notes on the flow are in
+doc/design_notes.md. All four planted faults were caught in the CI run: the long node capacitor by
+dwell_step_residual, the small tap capacitors by model_tau (101 ns at fast), the midpoint rounded up by
+logic_bench (63 failures) and the shorted trim bar by the core's LVS. signoff/pending is empty.
 
 ## Running it
 
@@ -86,9 +99,15 @@ failed is on the list of open items in signoff/pending.
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly, into build/flow |
 | `make model-records` | The model bench at tt, then the calibration over 1,000 mismatch draws and the droop map on the model, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of e9488b6 took 1301 s
-(22 minutes) on 8 cores, within the 30 minutes that it aims at. Its longest run was the macro bench at 17.5
-minutes, and its runs add up to about 162 CPU minutes.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of a10f102 passed in
+2319 s (38.7 minutes) on 8 cores, over the 30 minutes that it aims at. Its runs add up to about 276 CPU
+minutes, and its longest was the macro bench at 29.9 minutes. The benches that the run of e9488b6 already had
+(1301 s, 162 CPU minutes) took about 1.57 times their CPU time there with the same decks, so the machine ran
+slower that day, and the new model, logic, flow and noise benches add about 16 CPU minutes
+(doc/design_notes.md, CI time with the model, the logic and the flow).
+
+`signoff run --release` was tried on both configurations at a10f102, with the lock compared. Both ended SIGNOFF
+PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.
 
 ## Files
 

@@ -419,3 +419,36 @@ about a tenth of the time.
 - **Timing exceptions.** awake is a false path into the kept latches, because it only changes while every
   strobe is low, and cal_ok_clear has no hold check against the close of the set strobe, because rds_ctrl
   never raises both on one start edge. Both rest on the RTL's sequences and were not proven formally.
+
+## Records on the model
+
+`make model-records` at a10f102 ran the model bench at tt (tau 326 ns, share 0.541, kick 0.0146, delay law
+0.284 ns + 0.122 ns V / overdrive, code 8) and then the two records on the model.
+
+The calibration ran the macro model, with the RTL of the logic, over 1,000 draws of the seven cells'
+offsets with a sigma of 3.52 mV (the 100-draw run of `make mismatch`). Each draw woke the macro at 50 MHz,
+calibrated it and then found the smallest held droop that raises therm[3] within 150 ns, by bisection to
+1 mV as droop_min does on transistors. Every calibration set cal_ok.
+
+| Record | Figure |
+|---|---|
+| cal_ok yield | 100.0% of 1,000 draws |
+| Smallest droop, mean and sigma | 78.4 mV and 6.17 mV |
+| Smallest droop, lowest, 99th percentile and highest | 55.7, 93.8 and 97.7 mV |
+| Draws over 130 mV | 0 |
+
+The droop map found the shortest droop, with 200 ps edges, that the cell on tap 7 flags at each depth, at
+code 8 and with no mismatch. A droop of 60 mV is never flagged, 80 mV needs 37.9 ns, 100 mV 9.0 ns, 200 mV
+2.2 ns and 400 mV 1.0 ns. The model's cell forgets a decision in progress once the overdrive goes away, so
+these widths are the shortest that the model flags, and a real slave may hold some of its swing.
+
+## CI time with the model, the logic and the flow
+
+The clean-clone CI run of a10f102 passed in 2319 s, over the 30 minutes that CI aims at. Its rows took 2107 s
+and the three planted faults of the macro's configuration 197 s after them. The benches that were already in
+the run of e9488b6 took about 263 CPU minutes against 167 there, with the same decks, so each run took about
+1.57 times as long on the machine that day. The macro bench alone took 29.9 minutes against 17.5, and a
+single droop_step run at tt took 2.4 minutes on a quiet machine against 4.3 minutes inside the CI run. The new
+benches add about 16 CPU minutes (model 7.4, flow 4.7 of wall time on three processes, logic 1.2, noise 0.3).
+At the CPU times of the run of e9488b6 the whole run would come to about 26 minutes, which we estimate and did
+not measure.
