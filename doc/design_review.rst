@@ -49,12 +49,12 @@ are on the pending list with the reason.
      - A droop during the sweep widens the valid window, and a calibration one step high passes.
      - serious
      - Two sweeps must agree, or the calibration fails and the trim in use is kept.
-     - Directed controller test, a droop and an overshoot at each window edge
+     - logic_bench row, a droop and an overshoot at each window edge
    * - R6
      - pd during calibration, or cal_start in power-down, lets ready rise with a stale trim and no failure shown.
      - serious
      - cal_ok replaces cal_fail. It is low from reset and cal_start and rises only when a calibration completes.
-     - Directed controller test, pd during calibration and cal_start in power-down
+     - logic_bench row, pd during calibration and cal_start in power-down
    * - R7
      - A droop from 1.08 V to 0.9 V at slow puts the slave in weak inversion, estimated near 35 ns.
      - serious
@@ -65,7 +65,7 @@ are on the pending list with the reason.
      - A window that runs off code 0 biases the midpoint by two codes while the calibration reports success.
      - minor
      - The trim span covers both edges, and a window that reaches code 0 or 15 leaves cal_ok low.
-     - trim_sweep prints the pre-trim offset. Directed controller test, truncated and absent windows
+     - trim_sweep prints the pre-trim offset. logic_bench row, truncated and absent windows
    * - R9
      - 128 wake-up clocks at 50 MHz are only 1 to 4% over five time constants at slow.
      - minor
@@ -97,14 +97,14 @@ are on the pending list with the reason.
      - serious
      - The new trim goes into an idle second register. A flop that pd does not reset selects it one clock later,
        and cal_ok rises one clock after that.
-     - Directed controller test, rising pd in the loading cycle
+     - logic_bench row, rising pd in the loading cycle
    * - 14
      - After a failed calibration the cells return from code 15 to the old trim, and ready rises before the
        VDD/2 node has settled, passing a false flag.
      - serious
      - After a failed calibration the old trim is restored and ready waits one dwell (16 clocks since the dwell
        was cut, see P-rows below).
-     - Directed controller test, ready after a failed calibration
+     - logic_bench row, ready after a failed calibration
    * - D1
      - The upper node capacitor had its bottom plate on the VDD/2 node, so after extraction its bottom-plate
        parasitic would land on the node toward vss and move rho.
@@ -149,16 +149,16 @@ are on the pending list with the reason.
        random code is committed.
      - serious
      - The switched domain's only reset is the always-on synchroniser, which pd and rst_n hold. A transistor-level
-       bench starts from forced bad states, and the directed test deposits unknown and random values in every
+       bench starts from forced bad states, and the logic bench deposits unknown and random values in every
        switched register while pd is high.
-     - power_up row at slow and fast, directed logic test
+     - power_up row at slow and fast, logic_bench row
    * - P3
      - A cal_start already high at the release leaves a synchroniser preset of ones, sees no edge, and ready later
        rises with the old trim and cal_ok high.
      - serious
      - The cal_start synchroniser resets to zero, so a request still high at the release is served after the wake
        count.
-     - Directed logic test, cal_start across the pd fall and raised in power-down
+     - logic_bench row, cal_start across the pd fall and raised in power-down
    * - P4
      - The detection benches read an encoder on vdd with ready from a driver, while the macro's pins come through a
        switched encoder and an always-on clamp.
