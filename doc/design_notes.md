@@ -452,3 +452,17 @@ single droop_step run at tt took 2.4 minutes on a quiet machine against 4.3 minu
 benches add about 16 CPU minutes (model 7.4, flow 4.7 of wall time on three processes, logic 1.2, noise 0.3).
 At the CPU times of the run of e9488b6 the whole run would come to about 26 minutes, which we estimate and did
 not measure.
+
+The clean-clone CI run of c4b1838, with the same benches and every figure the same as in the run of a10f102,
+passed in 1853 s, 53 s over the aim. Its rows took 1639 s and about 216 CPU minutes (droop_min 59.7, power_up
+28.4, macro 22.1 in its one run, steps 18.5, droop_step 17.1, ramp 13.4, wakeup 11.5, droop_low 11.4, and model
+6.0, flow 4.2 and logic 1.1 of the new benches). The planted faults took 200 s after the rows. signoff ran at
+most two runs of each fault at once, so the five model runs of the small-capacitor fault came in three waves
+of about 65 s, and they set the length of that phase. In each model run the three delay runs of the extracted
+core took about 35 s and the long step run 24 s at slow, most of each delay run in its operating point.
+`signoff run --release` of the macro's configuration at a10f102 took 1704 s for its rows and 162 s for its
+faults on the same machine.
+
+- **Parameters defined twice.** ngspice dropped one of the last `.param` values of a deck for each parameter
+  that the deck defined twice (the header's vdd and the deck's own), so the model bench ends each deck with
+  spare parameters that take the loss.
