@@ -32,9 +32,9 @@ define need_tool
 endef
 
 # Logic bench around the core model and the reset test of the synthesised logic (tests/logic/run.sh),
-# with rds_keep on the kit's cell models. The bench deposits into every register of rds_ctrl, as many
-# bits as the netlist has flops and latches.
-logic-test: $(BUILD)/synth/rds_ctrl.v
+# with rds_keep on the kit's cell models. run.sh counts a case whose deposit covers another number of
+# bits than rds_ctrl's netlist has flops and latches as a failure.
+logic-test:
 	$(call need_tool,iverilog)
 	$(call need_tool,vvp)
 	@mkdir -p $(BUILD)/logic
@@ -45,12 +45,6 @@ logic-test: $(BUILD)/synth/rds_ctrl.v
 	@grep -Eq '^RESULT checks [1-9][0-9]* failures 0$$' $(BUILD)/logic/run.log
 	@grep -qx 'failures = 0' $(BUILD)/logic/run.log
 	@grep -qx 'unknowns = 0' $(BUILD)/logic/run.log
-	@registers=$$(grep -Ec '^ *sg13g2_(df|sdf|dl)[a-z0-9_]* ' $(BUILD)/synth/rds_ctrl.v); \
-	  for log in $(BUILD)/logic/bench/case_*.log; do \
-	    deposited=$$(sed -n 's/^DEPOSIT bits \([0-9]*\)$$/\1/p' $$log); \
-	    test -n "$$deposited" -a "$$deposited" = "$$registers" || \
-	    { echo "$$log: bench deposits into $$deposited bits, rds_ctrl has $$registers flops and latches" >&2; exit 1; }; \
-	  done
 
 logic-unit:
 	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py

@@ -79,29 +79,32 @@ module rds_cell #(
   task automatic advance(input real h, input real vdd, input real tap, input logic parked,
                          input logic [3:0] trim);
     real decay;
-    if (!started) begin
-      rail = vdd;
-      rest = ratio(trim) * vdd;
-      started = 1'b1;
-    end
+    real target;
+    real size;
+    real delay;
+    if (!started)
+      settle(vdd, trim);
     decay = $exp(-h / node_tau_ns);
+    target = ratio(trim) * vdd;
     if (parked) begin
       rail = 0.0;
       rest = 0.0;
     end else begin
       rail = vdd + (rail - vdd) * decay;
-      rest = ratio(trim) * vdd + (rest - ratio(trim) * vdd) * decay;
+      rest = target + (rest - target) * decay;
     end
     threshold = rest + share * (vdd - rail) + offset_mv * 1e-3;
     seen = tap + kick * (vdd - rail);
     overdrive = seen - threshold;
+    size = overdrive > 0.0 ? overdrive : -overdrive;
+    delay = delay_ns(size);
 
     // The output moves once the time spent at each overdrive adds up to one delay
     if (parked) begin
       above = 1'b0;
       progress = 0.0;
     end else if ((overdrive > 0.0) != above) begin
-      progress += h / delay_ns(overdrive > 0.0 ? overdrive : -overdrive);
+      progress += h / delay;
       if (progress >= 1.0) begin
         above = ~above;
         progress = 0.0;
@@ -114,12 +117,10 @@ module rds_cell #(
     // the output is on its way a twentieth of the delay left, so the flip lands within a few ps
     horizon_ns = 50.0;
     if (h > 0.0 && overdrive != overdrive_last)
-      horizon_ns = 0.5 * (overdrive > 0.0 ? overdrive : -overdrive)
-                   / ((overdrive > overdrive_last ? overdrive - overdrive_last
-                                                  : overdrive_last - overdrive) / h);
-    if (progress > 0.0 && 0.05 * (1.0 - progress) * delay_ns(overdrive > 0.0 ? overdrive : -overdrive)
-                          < horizon_ns)
-      horizon_ns = 0.05 * (1.0 - progress) * delay_ns(overdrive > 0.0 ? overdrive : -overdrive);
+      horizon_ns = 0.5 * size / ((overdrive > overdrive_last ? overdrive - overdrive_last
+                                                             : overdrive_last - overdrive) / h);
+    if (progress > 0.0 && 0.05 * (1.0 - progress) * delay < horizon_ns)
+      horizon_ns = 0.05 * (1.0 - progress) * delay;
     overdrive_last = overdrive;
   endtask
 

@@ -14,12 +14,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import records  # noqa: E402
+
 CORNERS = ["tt", "slow", "fast", "sf", "fs"]
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
 MODEL_SOURCES = ["model/curves_tb.sv", "model/rds_ladder.sv", "model/rds_cell.sv", "model/rds_core_model.sv"]
-PLUSARGS = {"tau_ns": "tau_ns", "ratio8": "ratio8", "trim_step": "trim_step", "rho": "share",
-            "node_tau_ns": "node_tau_ns", "kick": "kick", "delay_floor_ns": "delay_floor_ns",
-            "delay_charge": "delay_charge"}
 
 
 class PlotError(Exception):
@@ -61,12 +62,16 @@ def need(runs, bench, corner, names):
     return values
 
 
-def model_curves(values, work):
+def model_curves(runs, corner, work):
+    """The model's curves with the parameters that its bench fitted at the corner."""
+    log = run_log(runs, "model", corner)
+    if log is None:
+        raise PlotError(f"no run of model at {corner} in {', '.join(map(str, runs))}")
+    arguments = records.plusargs(records.read_parameters(log)) + [f"+code={records.read_trim_code(log)}"]
     vvp = work / "curves.vvp"
     if not vvp.exists():
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in MODEL_SOURCES],
                        check=True)
-    arguments = [f"+{PLUSARGS[n]}={values[n]:.9g}" for n in PLUSARGS] + [f"+code={int(values['trim_code'])}"]
     text = subprocess.run(["vvp", "-n", str(vvp)] + arguments, check=True, capture_output=True,
                           text=True).stdout
     if "CURVES done" not in text:
@@ -120,8 +125,7 @@ def code_plot(runs, output):
 def delay_plot(runs, work, output):
     fig, axes = plt.subplots(figsize=(5.5, 3.4))
     for corner in CORNERS:
-        model = need(runs, "model", corner, list(PLUSARGS) + ["trim_code"])
-        delays, _ = model_curves(model, work)
+        delays, _ = model_curves(runs, corner, work)
         axes.plot([d[0] for d in delays], [d[1] for d in delays], color=COLOURS[corner],
                   label=f"{corner}, model")
         step = need(runs, "droop_step", corner, ["delay_ns"])
@@ -139,8 +143,7 @@ def delay_plot(runs, work, output):
 
 
 def hold_plot(runs, work, output):
-    model = need(runs, "model", "fast", list(PLUSARGS) + ["trim_code"])
-    _, wave = model_curves(model, work)
+    _, wave = model_curves(runs, "fast", work)
     hold = need(runs, "droop_step", "fast", ["hold_ns"])["hold_ns"]
     fig, axes = plt.subplots(figsize=(5.5, 3.4))
     axes.plot([w[0] for w in wave], [1e3 * w[1] for w in wave], label="tap 7, model")
@@ -189,7 +192,7 @@ def main():
             delay_plot(arguments.runs, work, out / "delay_vs_droop.png")
             hold_plot(arguments.runs, work, out / "flag_hold.png")
             trim_plot(arguments.runs, out / "trim_sweep.png")
-    except (PlotError, OSError, subprocess.CalledProcessError) as error:
+    except (PlotError, records.RecordError, OSError, subprocess.CalledProcessError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
