@@ -38,8 +38,8 @@ wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffe
 (bcmp_track, trim_sweep, noise) simulate the schematic cell alone. The model bench fits the real-number model
 at each corner to the schematic cell and the extracted core and compares its delay with the extracted core's.
 The figures below come from the clean-clone CI run of a10f102 (`.ci/run` on a fresh clone of that commit, CI
-exit 0, both configurations SIGNOFF PASS), unless the last column names another run. The run of c4b1838 gave
-every figure the same. Rows at every corner give
+exit 0, both configurations SIGNOFF PASS), unless the last column names another run. The runs of c4b1838 and
+57e74d3 gave every figure the same. Rows at every corner give
 tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says otherwise.
 
 | Row | Limit | Figure | Run |
@@ -80,7 +80,8 @@ corners. There code_levels stops with 'timestep too small' at slow, so the slow 
 (doc/design_notes.md, Benches). The crossings, the records on the model and the notes on the flow are in
 doc/design_notes.md. All four planted faults were caught in the CI run: the long node capacitor by
 dwell_step_residual, the small tap capacitors by model_tau (101 ns at fast), the midpoint rounded up by
-logic_bench (63 failures) and the shorted trim bar by the core's LVS. signoff/pending holds only the CI time.
+logic_bench (63 failures) and the shorted trim bar by the core's LVS, and again in the runs of c4b1838 and
+57e74d3. signoff/pending is empty.
 
 ## Running it
 
@@ -100,13 +101,12 @@ failed is on the list of open items in signoff/pending.
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly, into build/flow |
 | `make model-records` | The model bench at tt, then the calibration over 1,000 mismatch draws and the droop map on the model, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of c4b1838 passed in
-1853 s (30.9 minutes) on 8 cores, 53 s over the 30 minutes that it aims at, so ci_time stands in
-signoff/pending. Its rows add up to about 216 CPU minutes, the longest run was the macro bench at 22.1 minutes,
-and the planted faults took 200 s after the rows. The run of a10f102, with the same benches and figures, took
-2319 s on the same machine earlier that day, with each bench taking about 1.57 times the CPU time that it took
-in the run of e9488b6 (1301 s). The new model, logic, flow and noise benches add about 12 to 16 CPU minutes
-(doc/design_notes.md, CI time with the model, the logic and the flow).
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 57e74d3 passed in
+1705 s (28.4 minutes) on 8 cores, within the 30 minutes that it aims at, with every figure the same as in the
+run of a10f102. Its rows took 1517 s and add up to about 199 CPU minutes, the longest run was the macro bench
+at 20.9 minutes, and the planted faults took 176 s after the rows. Earlier runs of the same benches on the same
+machine took 2319 s (a10f102) and 1853 s (c4b1838), with each bench up to 1.57 times the CPU time that it took
+in the run of e9488b6 (doc/design_notes.md, CI time with the model, the logic and the flow).
 
 `signoff run --release` was tried on both configurations at a10f102, with the lock compared. Both ended SIGNOFF
 PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.

@@ -463,6 +463,11 @@ core took about 35 s and the long step run 24 s at slow, most of each delay run 
 `signoff run --release` of the macro's configuration at a10f102 took 1704 s for its rows and 162 s for its
 faults on the same machine.
 
+The clean-clone CI run of 57e74d3, after the model's cell computed its overdrive and delay once a step,
+passed in 1705 s with every figure as before. Its rows took 1517 s and about 199 CPU minutes, the macro bench
+20.9 minutes, and the faults 176 s. The cell change saves little CPU of its own, so most of the difference from
+the run of c4b1838 is the machine's speed.
+
 - **Parameters defined twice.** ngspice dropped one of the last `.param` values of a deck for each parameter
   that the deck defined twice (the header's vdd and the deck's own), so the model bench ends each deck with
   spare parameters that take the loss.
