@@ -33,23 +33,25 @@ Vcase power_case 0 {power_case}
 * switched rail, after the fixture's line so that this one holds
 .ic v(xtop.vdd_sw)={on}
 
-* kept state: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted)
-.ic v(xtop.xlogic.xkeep.xbank_0__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_0__bank0_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xbank_1__bank0_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_1__bank0_latch.qint_b)={vdd}
-.ic v(xtop.xlogic.xkeep.xbank_2__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_2__bank0_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xbank_3__bank0_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_3__bank0_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xbank_0__bank1_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_0__bank1_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xbank_1__bank1_latch.qint)={vdd} v(xtop.xlogic.xkeep.xbank_1__bank1_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xbank_2__bank1_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_2__bank1_latch.qint_b)={vdd}
-.ic v(xtop.xlogic.xkeep.xbank_3__bank1_latch.qint)=0 v(xtop.xlogic.xkeep.xbank_3__bank1_latch.qint_b)={vdd}
-.ic v(xtop.xlogic.xkeep.xselect_latch.qint)={vdd} v(xtop.xlogic.xkeep.xselect_latch.qint_b)=0
-.ic v(xtop.xlogic.xkeep.xcal_ok_latch.qint)={vdd} v(xtop.xlogic.xkeep.xcal_ok_latch.qint_b)=0
+* Kept state in rds_retain: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted).
+* signoff renames a drawn block's inner nets in probes on a top-level instance only, so these name the
+* extracted nets (x1/n becomes x1_n) and hold only for the extracted block.
+.ic v(xtop.xretain.xbank0_0_x)={vdd} v(xtop.xretain.xbank0_0_s)=0 v(xtop.bank0_0)={vdd}
+.ic v(xtop.xretain.xbank0_1_x)=0 v(xtop.xretain.xbank0_1_s)={vdd} v(xtop.bank0_1)=0
+.ic v(xtop.xretain.xbank0_2_x)={vdd} v(xtop.xretain.xbank0_2_s)=0 v(xtop.bank0_2)={vdd}
+.ic v(xtop.xretain.xbank0_3_x)={vdd} v(xtop.xretain.xbank0_3_s)=0 v(xtop.bank0_3)={vdd}
+.ic v(xtop.xretain.xbank1_0_x)={vdd} v(xtop.xretain.xbank1_0_s)=0 v(xtop.bank1_0)={vdd}
+.ic v(xtop.xretain.xbank1_1_x)={vdd} v(xtop.xretain.xbank1_1_s)=0 v(xtop.bank1_1)={vdd}
+.ic v(xtop.xretain.xbank1_2_x)=0 v(xtop.xretain.xbank1_2_s)={vdd} v(xtop.bank1_2)=0
+.ic v(xtop.xretain.xbank1_3_x)=0 v(xtop.xretain.xbank1_3_s)={vdd} v(xtop.bank1_3)=0
+.ic v(xtop.xretain.xselect_x)={vdd} v(xtop.xretain.xselect_s)=0 v(xtop.select)={vdd}
+.ic v(xtop.xretain.xcal_ok_x)={vdd} v(xtop.xretain.xcal_ok_s)=0 v(cal_ok)={vdd}
 
 * release synchroniser at 00, clock high while pd is high
 .ic v(xtop.xlogic.xkeep.sync_0)=0 v(xtop.xlogic.xkeep.xsync_0_reg.net5)=0 v(xtop.xlogic.xkeep.xsync_0_reg.net4)=0
 + v(xtop.xlogic.xkeep.xsync_0_reg.net1)={vdd} v(xtop.xlogic.xkeep.xsync_0_reg.net2)={vdd}
 + v(xtop.xlogic.xkeep.xsync_0_reg.net6)={vdd}
-.ic v(xtop.xlogic.awake)=0 v(xtop.xlogic.xkeep.xawake_reg.net5)=0 v(xtop.xlogic.xkeep.xawake_reg.net4)=0
+.ic v(xtop.awake)=0 v(xtop.xlogic.xkeep.xawake_reg.net5)=0 v(xtop.xlogic.xkeep.xawake_reg.net4)=0
 + v(xtop.xlogic.xkeep.xawake_reg.net1)={vdd} v(xtop.xlogic.xkeep.xawake_reg.net2)={vdd}
 + v(xtop.xlogic.xkeep.xawake_reg.net6)={vdd}
 
@@ -93,7 +95,7 @@ Vcase power_case 0 {power_case}
 .option rshunt=1e9
 
 .control
-save vdd pd xtop.vdd_sw xtop.xlogic.awake ready droop over cal_ok trim0 trim1 trim2 trim3
+save vdd pd xtop.vdd_sw xtop.awake ready droop over cal_ok trim0 trim1 trim2 trim3
 save xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0
 save xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0
 save xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready xtop.xlogic.xkeep.sync_0
@@ -134,7 +136,7 @@ meas tran m_vdd_min min v(vdd) from=13.8n to=$&stop
 let m_pd_fall = unset
 meas tran m_pd_fall when v(pd)=$&half fall=1
 let m_release = unset
-meas tran m_release when v(xtop.xlogic.awake)=$&half rise=1
+meas tran m_release when v(xtop.awake)=$&half rise=1
 let measure_failures = (m_level eq unset) + (m_vdd_min eq unset) + (m_pd_fall eq unset) + (m_release eq unset)
 let dip_mv = (m_level - m_vdd_min)*1e3
 let release_ns = (m_release - m_pd_fall)*1e9
@@ -198,7 +200,7 @@ foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xct
   end
   let flop_k = flop_k + 1
 end
-let force_errors = force_errors + (v(xtop.xlogic.xkeep.sync_0)[0] gt low_limit) + (v(xtop.xlogic.awake)[0] gt low_limit)
+let force_errors = force_errors + (v(xtop.xlogic.xkeep.sync_0)[0] gt low_limit) + (v(xtop.awake)[0] gt low_limit)
 if case_p eq 1
   let force_errors = force_errors + (v(xtop.vdd_sw)[0] lt 0.99*m_level)
 else

@@ -1,4 +1,5 @@
-# Assembled logic, the three routed blocks with the input buffers, the pd inverter and the clock NAND2
+# Assembled logic, the three routed blocks and rds_retain with the input buffers, the pd inverter and the
+# clock NAND2
 set period 20.0
 set async_budget 5.0
 set detect_budget 3.0
@@ -8,9 +9,9 @@ create_clock -name clk -period $period [get_ports clk]
 
 # Strobe clocks
 # rds_ctrl's flops run on the falling edge of clk, since the clock NAND2 inverts it. Each strobe is
-# high for one period, so after its clamp the latches are open from one falling edge to the next. We
-# make a clock of each clamp's output, so that the latch data is timed against its strobe. rds_ctrl
-# never changes the data on the edge that closes a latch, so the hold check there is conservative.
+# high for one period, so after its clamp the bits of rds_retain are open from one falling edge to the
+# next. We make a clock of each clamp's output, so that the data is timed against its strobe with the
+# bit's setup and hold.
 foreach clamp {bank0_clamp bank1_clamp select_clamp cal_ok_set_clamp} {
   create_generated_clock -name $clamp -source [get_ports clk] -edges {2 4 6} \
     [get_pins logic/keep/$clamp/Y]
@@ -45,14 +46,15 @@ set_output_delay -clock clk -clock_fall -max [expr {$period - $output_budget}] \
   [get_ports {ready cal_ok trim core_trim}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {ready cal_ok trim core_trim}]
 
-# awake changes only while every strobe is low, so what it launches into the kept latches, through
-# the data clamps, the clear clamp or the cal_ok latch's data, never meets an open latch
-set latches [get_cells -filter "ref_name == sg13g2_dllrq_1" logic/keep/*]
-set_false_path -through [get_pins {logic/keep/asleep_driver/A logic/keep/cal_ok_clear_clamp/B}] \
-  -to $latches
-set_false_path -from [get_clocks clk] -to [get_pins logic/keep/cal_ok_latch/D]
+# awake changes only while every strobe is low, so what it launches into the kept bits, through the
+# data clamps, the clear clamp or the cal_ok bit's data, never meets an open bit
+set bits [get_cells -filter "ref_name == rds_retain_bit" retain/*]
+set_false_path -through [get_pins {logic/keep/asleep_driver/A logic/keep/cal_ok_clear_clamp/B}] -to $bits
+set_false_path -from [get_clocks clk] -to [get_pins retain/cal_ok_bit/d]
 
-# rds_ctrl raises either cal_ok_set or cal_ok_clear on one start_edge, never both, so a clear never
-# ends as the set strobe closes the cal_ok latch
-set_false_path -hold -through [get_pins logic/keep/cal_ok_clear_clamp/A] \
-  -to [get_pins logic/keep/cal_ok_latch/RESET_B]
+# rds_ctrl never changes the bank or select data on the edge that closes its strobe, and the logic
+# bench checks that in every case. The data moves one clock after that edge at the earliest, so we
+# check the bit's hold against that launch. Against the closing edge itself the data would have to
+# trail the strobe by the bit's whole hold, though it never moves there.
+set_multicycle_path -hold 1 -start -from [get_clocks clk] \
+  -to [get_pins {retain/bank*_bit/d retain/select_bit/d}]

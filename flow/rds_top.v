@@ -1,4 +1,5 @@
-// Logic of rds_top as spice/rds_top.spice wires it, the analog core and the header left out
+// Logic of rds_top as spice/rds_top.spice wires it, the analog core and the header left out. rds_retain
+// is the structural netlist of its bits that scripts/retain_liberty.py writes.
 module rds_top (
   input        clk,
   input        rst_n,
@@ -15,11 +16,23 @@ module rds_top (
   output [3:0] trim
 );
 
-  wire rst_n_i;
-  wire pd_i;
-  wire cal_start_i;
-  wire pdb_i;
-  wire clk_ctrl;
+  wire       rst_n_i;
+  wire       pd_i;
+  wire       cal_start_i;
+  wire       pdb_i;
+  wire       clk_ctrl;
+  wire       bank0_gate_n;
+  wire       bank1_gate_n;
+  wire       select_gate_n;
+  wire       cal_ok_gate_n;
+  wire [3:0] bank_data;
+  wire       select_data;
+  wire       awake;
+  wire       bank_reset_n;
+  wire       cal_ok_reset_n;
+  wire [3:0] bank0;
+  wire [3:0] bank1;
+  wire       select;
 
   sg13g2_buf_1 buf_rst (.X(rst_n_i), .A(rst_n));
   sg13g2_buf_1 buf_pd (.X(pd_i), .A(pd));
@@ -30,7 +43,17 @@ module rds_top (
   rds_logic logic (
     .clk(clk_ctrl), .rst_n(rst_n_i), .pdb(pdb_i), .cal_start(cal_start_i), .qb(qb),
     .core_trim(core_trim), .therm(therm), .code(code), .droop(droop), .over(over), .ready(ready),
-    .cal_ok(cal_ok), .trim(trim)
+    .trim(trim), .bank0_gate_n(bank0_gate_n), .bank1_gate_n(bank1_gate_n), .select_gate_n(select_gate_n),
+    .cal_ok_gate_n(cal_ok_gate_n), .bank_data(bank_data), .select_data(select_data), .awake(awake),
+    .bank_reset_n(bank_reset_n), .cal_ok_reset_n(cal_ok_reset_n), .bank0(bank0), .bank1(bank1),
+    .select(select)
+  );
+
+  rds_retain retain (
+    .bank0_gate_n(bank0_gate_n), .bank1_gate_n(bank1_gate_n), .select_gate_n(select_gate_n),
+    .cal_ok_gate_n(cal_ok_gate_n), .bank_data(bank_data), .select_data(select_data), .cal_ok_data(awake),
+    .bank_reset_n(bank_reset_n), .select_reset_n(rst_n_i), .cal_ok_reset_n(cal_ok_reset_n), .bank0(bank0),
+    .bank1(bank1), .select(select), .cal_ok(cal_ok)
   );
 
 endmodule

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Routed logic blocks, their DRC, and the timing of each block and of their assembly
+# Routed logic blocks, their DRC, and the timing of each block and of their assembly with rds_retain
 set -eu
 
 test -f rtl/rds_logic.sv || { echo "flow/run.sh runs from the project's root" >&2; exit 1; }
@@ -16,6 +16,11 @@ slow_lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 fast_lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 typ_lib=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 drc_deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+# rds_retain for the assembled timing, from scripts/retain_liberty.py
+for file in flow/rds_retain_slow.lib flow/rds_retain_fast.lib flow/rds_retain.v; do
+  test -f $file || { echo "flow: $file is missing, see make retain-liberty" >&2; exit 1; }
+done
 
 # Yosys's abc hangs with a long TMPDIR or without TERM. The ORFS make must not see a calling make's flags.
 export TMPDIR=/tmp TERM="${TERM:-dumb}" PROJECT_ROOT="$root" NUM_CORES=1
@@ -103,7 +108,8 @@ for design in $blocks rds_top; do
     mkdir -p $out
     lib=$slow_lib
     test $corner = fast && lib=$fast_lib
-    STA_DESIGN=$design STA_WORK=$work STA_OUT=$out STA_LIBERTY=$lib \
+    retain_lib=flow/rds_retain_$corner.lib
+    STA_DESIGN=$design STA_WORK=$work STA_OUT=$out STA_LIBERTY=$lib STA_RETAIN_LIBERTY=$retain_lib \
       timeout 300 sta -no_splash -exit flow/sta.tcl > $out/sta.log 2>&1 ||
       fail "$design at $corner: timing failed, see $out/sta.log"
   done

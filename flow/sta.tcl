@@ -1,4 +1,4 @@
-# Timing of one routed block, or of the assembled logic, at one corner
+# Timing of one routed block, or of the assembled logic with rds_retain, at one corner
 set design $::env(STA_DESIGN)
 set work $::env(STA_WORK)
 set out $::env(STA_OUT)
@@ -10,10 +10,13 @@ proc results {block} {
 
 read_liberty $::env(STA_LIBERTY)
 if {$design eq "rds_top"} {
+  # rds_retain's bits from their own Liberty, written from the block's transistor bench
+  read_liberty $::env(STA_RETAIN_LIBERTY)
   foreach block $blocks {
     read_verilog [results $block]/6_final.v
   }
   read_verilog $work/rds_logic.v
+  read_verilog flow/rds_retain.v
   read_verilog flow/rds_top.v
   link_design rds_top
   foreach block $blocks instance {logic/ctrl logic/encoder logic/keep} {

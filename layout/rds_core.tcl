@@ -107,7 +107,7 @@ set channels {
   lower  {-27.0 {tap scs mcs mid} -27.8 {scs2 mcs2} -28.6 {pdb} -29.4 {pd} -30.2 {vss}}
   ground {-33.4 {vss}}
 }
-set rails {gates supply ground lower:pdb lower:pd}
+set rails {gates supply ground lower:pdb}
 # Where each device's straps land (S/D, then gate)
 set lands {
   R* {trim trim} Mcut* {trim gates} Msu* {trim gates} Msd* {trim gates} M* {lower lower} C* {lower lower}
@@ -434,14 +434,18 @@ proc links {dummy} {
   global links landings rails
   foreach {net x chans} $links {
     set ys {}
+    set reached {}
     foreach channel $chans {
       set rail [expr {$channel in $rails || "$channel:$net" in $rails}]
-      if {$rail || [info exists landings($channel,$net)]} {
-        set y [track_y $channel $net]
-        lappend ys $y
-        via via3 $x $y $net 0.3 0.36
-        land $channel $net $x
-      }
+      if {$rail || [info exists landings($channel,$net)]} { lappend reached $channel }
+    }
+    # A link that would reach one track alone is left out
+    if {[llength $reached] < 2 && ($net ne "mid" || $dummy)} continue
+    foreach channel $reached {
+      set y [track_y $channel $net]
+      lappend ys $y
+      via via3 $x $y $net 0.3 0.36
+      land $channel $net $x
     }
     if {$net eq "mid" && !$dummy} {
       lassign $::pin(Rt4,B) xa y
@@ -871,6 +875,8 @@ proc inverters {} {
         hline m3 $yp [expr {$xa - 0.6}] [expr {$xa + 0.2}] $input 0.4
         box [um [expr {$xa - 0.4}]] [um $yp] [um [expr {$xa - 0.4}]] [um $yp]
         label $input c metal3
+        port make
+        port class input
       }
     }
     # Row rails to the cells' supply rails
@@ -932,6 +938,8 @@ for {set j 1} {$j < $cells - 1} {incr j} {
   rect m3 [expr {$xq - 0.2}] [expr {$yq - 0.2}] [expr {$xq + 0.2}] [expr {$yq + 0.2}] qb$j
   box [um $xq] [um $yq] [um $xq] [um $yq]
   label qb[expr {$j - 1}] c metal3
+  port make
+  port class output
 }
 for {set k 1} {$k <= 14} {incr k} {
   set yl [tap_line $k]
@@ -940,6 +948,9 @@ for {set k 1} {$k <= 14} {incr k} {
 foreach {text channel} {vdd supply vss supply pd gates} {
   box [um [expr {$left + 3.0}]] [um [track_y $channel $text]] [um [expr {$left + 3.0}]] [um [track_y $channel $text]]
   label $text c metal3
+  port make
+  port class [expr {$text eq "pd" ? "input" : "inout"}]
+  if {$text ne "pd"} { port use [expr {$text eq "vdd" ? "power" : "ground"}] }
 }
 incr problems [check rds_core]
 puts "WIRING CONFLICTS $problems"
@@ -947,4 +958,5 @@ puts "WIRING CONFLICTS $problems"
 load rds_core
 select top cell
 gds write $out/rds_core.magic.gds
+lef write $out/rds_core.lef
 quit -noprompt

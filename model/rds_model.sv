@@ -1,5 +1,6 @@
 // Rebound droop sensor macro for system simulation: the real-number core behind the RTL of both logic
-// domains. The switched domain keeps its state in power-down here, where the silicon loses it.
+// domains and the model of rds_retain. The switched domain keeps its state in power-down here, where
+// the silicon loses it.
 `timescale 1ns / 1ps
 
 module rds_model (
@@ -20,6 +21,18 @@ module rds_model (
   logic [6:0] qb;
   logic [3:0] core_trim;
   logic       clk_gated;
+  logic [3:0] bank0;
+  logic [3:0] bank1;
+  logic       select;
+  logic       bank0_gate_n;
+  logic       bank1_gate_n;
+  logic       select_gate_n;
+  logic       cal_ok_gate_n;
+  logic [3:0] bank_data;
+  logic       select_data;
+  logic       awake;
+  logic       bank_reset_n;
+  logic       cal_ok_reset_n;
 
   assign clk_gated = clk & ~pd;
 
@@ -27,7 +40,14 @@ module rds_model (
 
   rds_logic logic_blocks (
     .clk(clk_gated), .rst_n, .pdb(~pd), .cal_start, .qb, .core_trim, .therm, .code, .droop, .over,
-    .ready, .cal_ok, .trim
+    .ready, .trim, .bank0_gate_n, .bank1_gate_n, .select_gate_n, .cal_ok_gate_n, .bank_data,
+    .select_data, .awake, .bank_reset_n, .cal_ok_reset_n, .bank0, .bank1, .select
+  );
+
+  rds_retain retain (
+    .bank0_gate_n, .bank1_gate_n, .select_gate_n, .cal_ok_gate_n, .bank_data, .select_data,
+    .cal_ok_data(awake), .bank_reset_n, .select_reset_n(rst_n), .cal_ok_reset_n, .bank0, .bank1,
+    .select, .cal_ok
   );
 
 endmodule

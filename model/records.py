@@ -131,7 +131,8 @@ def percentile(values, share):
 
 def calibration(arguments, parameters, work):
     vvp = work / "calibration.vvp"
-    sources = [ROOT / "model/calibration_tb.sv"] + [ROOT / "model" / f for f in MODEL + ["rds_model.sv"]]
+    sources = [ROOT / "model/calibration_tb.sv"]
+    sources += [ROOT / "model" / f for f in MODEL + ["rds_retain.sv", "rds_model.sv"]]
     sources += [ROOT / "rtl" / f for f in LOGIC]
     compile_bench("calibration_tb", sources, vvp, kit=True)
     slices = []

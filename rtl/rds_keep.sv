@@ -1,8 +1,8 @@
-// Always-on state of the rebound droop sensor and the clamps on every net that leaves vdd_sw.
-// Two trim banks, the bank select and cal_ok are kit latches that rds_ctrl writes with strobes,
-// and a two-flop synchroniser on the clock NAND2 output holds the switched domain asleep until two
-// clocks after pd falls. While it is asleep every clamp has its awake or asleep input at the
-// controlling value, so the strobes read hold, the latches' data and the pins read low.
+// Always-on logic of the rebound droop sensor: the strobes, data and resets of the kept bits in
+// rds_retain, the kept-trim multiplexer, and the clamps on every net that leaves vdd_sw. A two-flop
+// synchroniser on the clock NAND2 output holds the switched domain asleep until two clocks after pd
+// falls. While it is asleep every clamp has its awake or asleep input at the controlling value, so
+// the strobes read hold, the kept bits' data and the pins read low.
 `timescale 1ns / 1ps
 
 module rds_keep (
@@ -22,8 +22,10 @@ module rds_keep (
   input  logic [2:0] code_n,
   input  logic       droop_n,
   input  logic       over_n,
+  input  logic [3:0] bank0,
+  input  logic [3:0] bank1,
+  input  logic       select,
   output logic       awake,
-  output logic       select,
   output logic [3:0] trim,
   output logic [3:0] core_trim,
   output logic [6:0] therm,
@@ -31,7 +33,14 @@ module rds_keep (
   output logic       droop,
   output logic       over,
   output logic       ready,
-  output logic       cal_ok
+  output logic       bank0_gate_n,
+  output logic       bank1_gate_n,
+  output logic       select_gate_n,
+  output logic       cal_ok_gate_n,
+  output logic [3:0] bank_data,
+  output logic       select_data,
+  output logic       bank_reset_n,
+  output logic       cal_ok_reset_n
 );
 
   logic       sync_reset_n;
@@ -40,17 +49,7 @@ module rds_keep (
   logic       asleep_data;
   logic       asleep_therm;
   logic       asleep_pins;
-  logic       bank_reset_n;
-  logic       bank0_gate_n;
-  logic       bank1_gate_n;
-  logic       select_gate_n;
-  logic       cal_ok_gate_n;
   logic       cal_ok_clear_n;
-  logic       cal_ok_reset_n;
-  logic [3:0] bank_data;
-  logic       select_data;
-  logic [3:0] bank0;
-  logic [3:0] bank1;
   logic [3:0] kept;
 
   // Power-up synchroniser
@@ -65,44 +64,32 @@ module rds_keep (
   assign awake = sync[1];
 
   // The kit's Liberty allows a fanout of 8, so asleep reaches its 22 clamps through three buffers
-  // and rst_n reaches the eight bank latches through one
+  // and rst_n reaches the eight bank bits of rds_retain through one
   (* keep *) sg13g2_inv_1 asleep_driver (.Y(asleep), .A(awake));
   (* keep *) sg13g2_buf_1 asleep_data_buffer (.X(asleep_data), .A(asleep));
   (* keep *) sg13g2_buf_1 asleep_therm_buffer (.X(asleep_therm), .A(asleep));
   (* keep *) sg13g2_buf_1 asleep_pins_buffer (.X(asleep_pins), .A(asleep));
   (* keep *) sg13g2_buf_1 bank_reset_buffer (.X(bank_reset_n), .A(rst_n));
 
-  // Strobe clamps, high (hold) while asleep. The strobes close the latches through awake directly,
+  // Strobe clamps, high (hold) while asleep. The strobes close the kept bits through awake directly,
   // while the data clamps act only after the asleep inverter and its buffer, so a pd edge during a
-  // write cannot change the data before the latch is shut.
+  // write cannot change the data before the bit is shut.
   (* keep *) sg13g2_nand2_1 bank0_clamp (.Y(bank0_gate_n), .A(bank0_load), .B(awake));
   (* keep *) sg13g2_nand2_1 bank1_clamp (.Y(bank1_gate_n), .A(bank1_load), .B(awake));
   (* keep *) sg13g2_nand2_1 select_clamp (.Y(select_gate_n), .A(select_load), .B(awake));
   (* keep *) sg13g2_nand2_1 cal_ok_set_clamp (.Y(cal_ok_gate_n), .A(cal_ok_set), .B(awake));
   (* keep *) sg13g2_nand2_1 cal_ok_clear_clamp (.Y(cal_ok_clear_n), .A(cal_ok_clear), .B(awake));
 
-  // Data clamps, low while asleep, which is also the latches' low-leakage input
+  // Data clamps, low while asleep
   for (genvar i = 0; i < 4; i++) begin : data_clamp
     (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep_data));
   end
 
   (* keep *) sg13g2_nor2_1 select_data_clamp (.Y(select_data), .A(select_data_n), .B(asleep_data));
 
-  // Kept state
-  for (genvar i = 0; i < 4; i++) begin : bank
-    (* keep *) sg13g2_dllrq_1 bank0_latch (.Q(bank0[i]), .D(bank_data[i]), .GATE_N(bank0_gate_n),
-                                           .RESET_B(bank_reset_n));
-    (* keep *) sg13g2_dllrq_1 bank1_latch (.Q(bank1[i]), .D(bank_data[i]), .GATE_N(bank1_gate_n),
-                                           .RESET_B(bank_reset_n));
-  end
-
-  (* keep *) sg13g2_dllrq_1 select_latch (.Q(select), .D(select_data), .GATE_N(select_gate_n),
-                                          .RESET_B(rst_n));
-
-  // cal_ok takes awake as its data, which is high whenever the set strobe can open it
+  // rds_retain's cal_ok bit takes awake as its data, which is high whenever the set strobe can open
+  // it. A clear or rst_n resets it.
   (* keep *) sg13g2_and2_1 cal_ok_reset_gate (.X(cal_ok_reset_n), .A(cal_ok_clear_n), .B(rst_n));
-  (* keep *) sg13g2_dllrq_1 cal_ok_latch (.Q(cal_ok), .D(awake), .GATE_N(cal_ok_gate_n),
-                                          .RESET_B(cal_ok_reset_n));
 
   // Kept trim, for the pins and rds_ctrl
   for (genvar i = 0; i < 4; i++) begin : trim_mux

@@ -1,6 +1,7 @@
 // Logic of the rebound droop sensor in both power domains, as rds_top wires it. rds_keep is always
 // on, rds_ctrl and rds_encoder sit on vdd_sw, and the synchroniser's awake reaches rds_ctrl's reset
-// through one buffer on vdd_sw.
+// through one buffer on vdd_sw. The kept bits live in rds_retain beside this block, so their strobes,
+// data and resets leave here and the stored bits come back.
 `timescale 1ns / 1ps
 
 module rds_logic (
@@ -15,13 +16,22 @@ module rds_logic (
   output logic       droop,
   output logic       over,
   output logic       ready,
-  output logic       cal_ok,
-  output logic [3:0] trim
+  output logic [3:0] trim,
+  output logic       bank0_gate_n,
+  output logic       bank1_gate_n,
+  output logic       select_gate_n,
+  output logic       cal_ok_gate_n,
+  output logic [3:0] bank_data,
+  output logic       select_data,
+  output logic       awake,
+  output logic       bank_reset_n,
+  output logic       cal_ok_reset_n,
+  input  logic [3:0] bank0,
+  input  logic [3:0] bank1,
+  input  logic       select
 );
 
-  logic       awake;
   logic       ctrl_rst_n;
-  logic       select;
   logic [3:0] core_trim_n;
   logic       ready_n;
   logic       bank0_load;
@@ -37,8 +47,10 @@ module rds_logic (
 
   rds_keep keep (
     .clk, .rst_n, .pdb, .qb, .bank0_load, .bank1_load, .bank_data_n, .select_load, .select_data_n,
-    .cal_ok_set, .cal_ok_clear, .core_trim_n, .ready_n, .code_n, .droop_n, .over_n, .awake, .select,
-    .trim, .core_trim, .therm, .code, .droop, .over, .ready, .cal_ok
+    .cal_ok_set, .cal_ok_clear, .core_trim_n, .ready_n, .code_n, .droop_n, .over_n, .bank0, .bank1,
+    .select, .awake, .trim, .core_trim, .therm, .code, .droop, .over, .ready, .bank0_gate_n,
+    .bank1_gate_n, .select_gate_n, .cal_ok_gate_n, .bank_data, .select_data, .bank_reset_n,
+    .cal_ok_reset_n
   );
 
   sg13g2_buf_2 release_buffer (.X(ctrl_rst_n), .A(awake));

@@ -2,15 +2,20 @@
 
 .subckt rds_logic clk rst_n pdb cal_start qb0 qb1 qb2 qb3 qb4 qb5 qb6
 + core_trim0 core_trim1 core_trim2 core_trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3 vdd vdd_sw vss
++ code0 code1 code2 droop over ready trim0 trim1 trim2 trim3
++ bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n bank_data0 bank_data1 bank_data2 bank_data3
++ select_data awake bank_reset_n cal_ok_reset_n
++ bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select vdd vdd_sw vss
 
-* always-on state, power-up synchroniser and clamps
+* always-on strobes, data and resets of rds_retain, power-up synchroniser, kept-trim multiplexer and clamps
 Xkeep clk rst_n pdb qb0 qb1 qb2 qb3 qb4 qb5 qb6 bank0_load bank1_load
 + bank_data_n0 bank_data_n1 bank_data_n2 bank_data_n3 select_load select_data_n cal_ok_set cal_ok_clear
 + core_trim_n0 core_trim_n1 core_trim_n2 core_trim_n3 ready_n code_n0 code_n1 code_n2 droop_n over_n
-+ awake select trim0 trim1 trim2 trim3 core_trim0 core_trim1 core_trim2 core_trim3
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready cal_ok
-+ vdd vss rds_keep
++ bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select
++ awake trim0 trim1 trim2 trim3 core_trim0 core_trim1 core_trim2 core_trim3
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready
++ bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n bank_data0 bank_data1 bank_data2 bank_data3
++ select_data bank_reset_n cal_ok_reset_n vdd vss rds_keep
 
 * switched domain
 * awake reaches every flop of rds_ctrl through one buffer on vdd_sw, so that the synchroniser's

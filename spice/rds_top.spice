@@ -1,6 +1,7 @@
 * Rebound droop sensor macro
 * rds_logic comes from spice/rds_logic.spice with the synthesised netlists, or from the co-simulation
-* wrapper, and rds_header from its schematic, which the deck includes beside this file.
+* wrapper, and rds_header and rds_retain from their schematics or layout, which the deck includes beside
+* this file.
 
 .subckt rds_top vdd vss clk rst_n pd cal_start
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
@@ -24,6 +25,14 @@ Xcore vdd vss pd_i core_trim0 core_trim1 core_trim2 core_trim3 qb0 qb1 qb2 qb3 q
 * logic of both domains, rds_ctrl and rds_encoder on vdd_sw
 Xlogic clk_ctrl rst_n_i pdb_i cal_start_i qb0 qb1 qb2 qb3 qb4 qb5 qb6
 + core_trim0 core_trim1 core_trim2 core_trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ code0 code1 code2 droop over ready cal_ok trim0 trim1 trim2 trim3 vdd vdd_sw vss rds_logic
++ code0 code1 code2 droop over ready trim0 trim1 trim2 trim3
++ bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n bank_data0 bank_data1 bank_data2 bank_data3
++ select_data awake bank_reset_n cal_ok_reset_n bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3
++ select vdd vdd_sw vss rds_logic
+
+* kept bits, always on; cal_ok's data is awake, which is high whenever its strobe can open
+Xretain vdd vss bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n
++ bank_data0 bank_data1 bank_data2 bank_data3 select_data awake bank_reset_n rst_n_i cal_ok_reset_n
++ bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok rds_retain
 
 .ends rds_top

@@ -1,4 +1,5 @@
-"""Reset test of the synthesised logic, on the RTL and on a copy with a register that loses its reset."""
+"""Reset test of the synthesised logic beside the model of rds_retain, on the RTL and on copies where a
+register or a kept bit loses its reset."""
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NO_RESET = ROOT / "tests" / "cases" / "logic" / "ctrl_count_no_reset.patch"
+KEPT_NO_RESET = ROOT / "tests" / "cases" / "logic" / "keep_bank_no_reset.patch"
 UNKNOWNS = re.compile(r"^unknowns = (\d+)$", re.M)
 
 
@@ -28,12 +30,20 @@ def test_rtl_leaves_no_unknown_output(tmp_path):
     assert reset_test(ROOT, tmp_path / "work") == 0
 
 
-def test_register_without_reset_leaves_unknown_outputs(tmp_path):
+def patched_reset_test(patch: Path, tmp_path: Path) -> int:
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
     source = tmp_path / "source"
     shutil.copytree(ROOT / "rtl", source / "rtl")
-    patched = subprocess.run(["patch", "-p1", "-i", str(NO_RESET)], cwd=source, capture_output=True,
+    patched = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=source, capture_output=True,
                              text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    assert reset_test(source, tmp_path / "work") > 0
+    return reset_test(source, tmp_path / "work")
+
+
+def test_register_without_reset_leaves_unknown_outputs(tmp_path):
+    assert patched_reset_test(NO_RESET, tmp_path) > 0
+
+
+def test_kept_bit_without_reset_leaves_unknown_outputs(tmp_path):
+    assert patched_reset_test(KEPT_NO_RESET, tmp_path) > 0

@@ -1,5 +1,5 @@
-// Logic bench of the macro: rds_ctrl, rds_keep on the kit's cell models and rds_encoder around the
-// real-number model of the core, with a model of the switched supply
+// Logic bench of the macro: rds_ctrl, rds_keep on the kit's cell models, rds_encoder and the model of
+// rds_retain around the real-number model of the core, with a model of the switched supply
 `timescale 1ns / 1ps
 
 module rds_logic_tb;
@@ -118,7 +118,17 @@ module rds_logic_tb;
 
   logic [6:0] qb;
   logic [3:0] core_trim;
+  logic [3:0] bank0;
+  logic [3:0] bank1;
   logic       select;
+  logic       bank0_gate_n;
+  logic       bank1_gate_n;
+  logic       select_gate_n;
+  logic       cal_ok_gate_n;
+  logic [3:0] bank_data;
+  logic       select_data;
+  logic       bank_reset_n;
+  logic       cal_ok_reset_n;
 
   rds_ctrl ctrl (
     .clk           (clk_int),
@@ -164,8 +174,10 @@ module rds_logic_tb;
     .code_n        (code_n_seen),
     .droop_n       (droop_n_seen),
     .over_n        (over_n_seen),
-    .awake         (awake),
+    .bank0         (bank0),
+    .bank1         (bank1),
     .select        (select),
+    .awake         (awake),
     .trim          (trim),
     .core_trim     (core_trim),
     .therm         (therm),
@@ -173,6 +185,31 @@ module rds_logic_tb;
     .droop         (droop),
     .over          (over),
     .ready         (ready),
+    .bank0_gate_n  (bank0_gate_n),
+    .bank1_gate_n  (bank1_gate_n),
+    .select_gate_n (select_gate_n),
+    .cal_ok_gate_n (cal_ok_gate_n),
+    .bank_data     (bank_data),
+    .select_data   (select_data),
+    .bank_reset_n  (bank_reset_n),
+    .cal_ok_reset_n(cal_ok_reset_n)
+  );
+
+  // Kept bits, always on beside rds_keep, with rds_top's wiring
+  rds_retain retain (
+    .bank0_gate_n  (bank0_gate_n),
+    .bank1_gate_n  (bank1_gate_n),
+    .select_gate_n (select_gate_n),
+    .cal_ok_gate_n (cal_ok_gate_n),
+    .bank_data     (bank_data),
+    .select_data   (select_data),
+    .cal_ok_data   (awake),
+    .bank_reset_n  (bank_reset_n),
+    .select_reset_n(rst_n),
+    .cal_ok_reset_n(cal_ok_reset_n),
+    .bank0         (bank0),
+    .bank1         (bank1),
+    .select        (select),
     .cal_ok        (cal_ok)
   );
 
@@ -314,6 +351,17 @@ module rds_logic_tb;
   always @(select_data_n)
     if (monitor_live)
       check(!select_load && $realtime != select_edge, "select data stable while its strobe is high");
+
+  // The same at rds_retain's pins, where a pd edge closes the strobes first and then clamps the data.
+  // cal_ok's data is awake, which falls before its strobe closes, so that bit is left out.
+  always @(bank_data)
+    if (rst_n === 1'b1)
+      check(bank0_gate_n === 1'b1 && bank1_gate_n === 1'b1,
+            "bank data at rds_retain stable while a bank strobe is open");
+
+  always @(select_data)
+    if (rst_n === 1'b1)
+      check(select_gate_n === 1'b1, "select data at rds_retain stable while its strobe is open");
 
   // Switched domain at power loss and power-up
   // Every register and latch of rds_ctrl is listed, and the count is compared with the synthesised
@@ -476,16 +524,16 @@ module rds_logic_tb;
     check(therm === 7'd0 && code === 3'd0 && droop === 1'b0 && over === 1'b0 && ready === 1'b0,
           {what, ": therm, code, droop, over and ready low in power-down"});
     check(trim === kept && cal_ok === kept_ok, {what, ": trim and cal_ok kept in power-down"});
-    check(keep.bank0_gate_n === 1'b1 && keep.bank1_gate_n === 1'b1 && keep.select_gate_n === 1'b1 &&
-          keep.cal_ok_gate_n === 1'b1 && keep.cal_ok_reset_n === rst_n,
+    check(bank0_gate_n === 1'b1 && bank1_gate_n === 1'b1 && select_gate_n === 1'b1 &&
+          cal_ok_gate_n === 1'b1 && cal_ok_reset_n === rst_n && bank_reset_n === rst_n,
           {what, ": strobe clamps hold in power-down"});
-    check(keep.bank_data === 4'd0 && keep.select_data === 1'b0 && core_trim === 4'd0,
+    check(bank_data === 4'd0 && select_data === 1'b0 && core_trim === 4'd0,
           {what, ": data and core trim clamps low in power-down"});
   endtask
 
-  // Everything that rds_keep holds
+  // Everything that rds_retain holds
   function automatic logic [9:0] kept_state();
-    return {keep.bank0, keep.bank1, keep.select, cal_ok};
+    return {retain.bank0, retain.bank1, retain.select, retain.cal_ok};
   endfunction
 
   task automatic fresh_start();
@@ -638,7 +686,7 @@ module rds_logic_tb;
     wait_state(LOAD, CALIBRATION_LIMIT);
     #1;
     check(trim === 4'd9 && cal_ok === 1'b0, "pins keep the old trim while the idle bank loads");
-    check((keep.select ? keep.bank0 : keep.bank1) === 4'd0,
+    check((select ? bank0 : bank1) === 4'd0,
           "idle bank holds code 8 (stored 0000) while loading");
     @(posedge clk_int);
     #1;

@@ -1,4 +1,5 @@
-// Reset test of the synthesised logic, joined as rds_logic joins it, from every register unknown
+// Reset test of the synthesised logic and the model of rds_retain, joined as rds_top joins them, from
+// every register unknown
 `timescale 1ns / 1ps
 
 module rds_reset_tb;
@@ -31,7 +32,17 @@ module rds_reset_tb;
   logic [3:0] core_trim;
   logic       awake;
   logic       ctrl_rst_n;
+  logic [3:0] bank0;
+  logic [3:0] bank1;
   logic       select;
+  logic       bank0_gate_n;
+  logic       bank1_gate_n;
+  logic       select_gate_n;
+  logic       cal_ok_gate_n;
+  logic [3:0] bank_data;
+  logic       select_data;
+  logic       bank_reset_n;
+  logic       cal_ok_reset_n;
   logic [3:0] core_trim_n;
   logic       ready_n;
   logic       bank0_load;
@@ -56,14 +67,29 @@ module rds_reset_tb;
     .core_trim_n_0(core_trim_n[0]), .core_trim_n_1(core_trim_n[1]), .core_trim_n_2(core_trim_n[2]),
     .core_trim_n_3(core_trim_n[3]),
     .ready_n(ready_n), .code_n_0(code_n[0]), .code_n_1(code_n[1]), .code_n_2(code_n[2]),
-    .droop_n(droop_n), .over_n(over_n), .awake(awake), .select(select),
+    .droop_n(droop_n), .over_n(over_n),
+    .bank0_0(bank0[0]), .bank0_1(bank0[1]), .bank0_2(bank0[2]), .bank0_3(bank0[3]),
+    .bank1_0(bank1[0]), .bank1_1(bank1[1]), .bank1_2(bank1[2]), .bank1_3(bank1[3]), .select(select),
+    .awake(awake),
     .trim_0(trim[0]), .trim_1(trim[1]), .trim_2(trim[2]), .trim_3(trim[3]),
     .core_trim_0(core_trim[0]), .core_trim_1(core_trim[1]), .core_trim_2(core_trim[2]),
     .core_trim_3(core_trim[3]),
     .therm_0(therm[0]), .therm_1(therm[1]), .therm_2(therm[2]), .therm_3(therm[3]),
     .therm_4(therm[4]), .therm_5(therm[5]), .therm_6(therm[6]),
     .code_0(code[0]), .code_1(code[1]), .code_2(code[2]),
-    .droop(droop), .over(over), .ready(ready), .cal_ok(cal_ok)
+    .droop(droop), .over(over), .ready(ready),
+    .bank0_gate_n(bank0_gate_n), .bank1_gate_n(bank1_gate_n), .select_gate_n(select_gate_n),
+    .cal_ok_gate_n(cal_ok_gate_n),
+    .bank_data_0(bank_data[0]), .bank_data_1(bank_data[1]), .bank_data_2(bank_data[2]),
+    .bank_data_3(bank_data[3]), .select_data(select_data), .bank_reset_n(bank_reset_n),
+    .cal_ok_reset_n(cal_ok_reset_n)
+  );
+
+  rds_retain retain (
+    .bank0_gate_n(bank0_gate_n), .bank1_gate_n(bank1_gate_n), .select_gate_n(select_gate_n),
+    .cal_ok_gate_n(cal_ok_gate_n), .bank_data(bank_data), .select_data(select_data),
+    .cal_ok_data(awake), .bank_reset_n(bank_reset_n), .select_reset_n(rst_n),
+    .cal_ok_reset_n(cal_ok_reset_n), .bank0(bank0), .bank1(bank1), .select(select), .cal_ok(cal_ok)
   );
 
   sg13g2_buf_2 release_buffer (.X(ctrl_rst_n), .A(awake));
@@ -86,7 +112,7 @@ module rds_reset_tb;
     .droop_n(droop_n), .over_n(over_n)
   );
 
-  // Every flop and latch of the three netlists, listed by tests/logic/reset.sh
+  // Every flop and latch of the three netlists and every bit of rds_retain, listed by tests/logic/reset.sh
   task automatic count_registers(output int registers, output int known);
     registers = 0;
     known = 0;

@@ -1,5 +1,6 @@
 #!/bin/sh
-# Logic bench around the core model, and the reset test of the synthesised logic
+# Logic bench around the core model, and the reset test of the synthesised logic, each with the
+# model of rds_retain
 set -u
 
 test -f rtl/rds_logic.sv || { echo "tests/logic/run.sh runs from the project's root" >&2; exit 1; }
@@ -25,8 +26,8 @@ rm -rf $bench $work/reset
 mkdir -p $bench
 
 iverilog -g2012 -Wall -o $bench/rds_logic_tb.vvp tests/logic/rds_logic_tb.sv model/rds_core_model.sv \
-  model/rds_ladder.sv model/rds_cell.sv rtl/rds_ctrl.sv rtl/rds_encoder.sv rtl/rds_keep.sv \
-  -l $verilog/sg13g2_stdcell.v -l $verilog/sg13g2_udp.v 2> $bench/compile.log
+  model/rds_ladder.sv model/rds_cell.sv model/rds_retain.sv rtl/rds_ctrl.sv rtl/rds_encoder.sv \
+  rtl/rds_keep.sv -l $verilog/sg13g2_stdcell.v -l $verilog/sg13g2_udp.v 2> $bench/compile.log
 status=$?
 grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' $bench/compile.log |
   grep -v "sg13g2_stdcell.v:[0-9]*: warning: implicit definition of wire 'n1'" >&2
