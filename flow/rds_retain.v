@@ -1,4 +1,4 @@
-// signoff sim signoff/rds_retain.toml retain --corner slow,fast at cd0da94-dirty, written by scripts/retain_liberty.py
+// signoff sim signoff/rds_retain.toml retain --corner slow,fast at 3e10c5c, written by scripts/retain_liberty.py
 module rds_retain (
   input        bank0_gate_n,
   input        bank1_gate_n,

@@ -1,4 +1,4 @@
-/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at cd0da94-dirty, fast (ff, 1.32 V, 105 C), written by scripts/retain_liberty.py */
+/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at 3e10c5c, fast (ff, 1.32 V, 105 C), written by scripts/retain_liberty.py */
 /* Setup is data_q_ns and hold close_ns. Slews are 0.75 of the bench's 10 to 90% figures. */
 library (rds_retain_fast) {
   delay_model : table_lookup;
