@@ -183,3 +183,28 @@ are on the pending list with the reason.
      - minor
      - The power_up bench runs 200 ns from forced states and reads the pins and inner nets.
      - CI time
+
+Review of the retention block
+-----------------------------
+
+The plan for the modes and a second rail got one more review, which found that their always-on cells would
+not fit the power-down row beside the ten kit latches. Its first fix, the drawn retention block, is built. The
+other findings of that review concern the modes and the second rail, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - Power-down at ff, 1.32 V, 105 C with the planned additions: the measured 0.856 uA plus a second core,
+       more clamps, input buffers and level shifters comes to about 1.19 uA against 1 uA.
+     - serious
+     - The kept bits moved from ten kit latches into rds_retain, a drawn block of thick-oxide latches. Its
+       split line measured 0.0016 uA for ten bits, and the macro 0.553 uA in all.
+     - pd_current with its split run (pd_share_retain), retain_leak_one and retain_leak_zero on the extracted
+       block

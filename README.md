@@ -16,13 +16,18 @@ power-down and centres a common four-bit trim between the 7/15 and 8/15 taps whi
                                                                   ▼
  clk ──► NAND2(clk, pdb) ─┬─► rds_ctrl ──────┐   rds_encoder (on vdd_sw) ──┐
  rst_n, cal_start, pd     │   (on vdd_sw)    ▼                             ▼
-                          └─► rds_keep (always on): kept trim and cal_ok, power-up synchroniser,
-                              clamps ──► therm[6:0], code[2:0], droop, over, ready, cal_ok, trim[3:0]
+                          └─► rds_keep (always on): power-up synchroniser, strobes, kept-trim
+                              multiplexer, clamps ──► therm[6:0], code[2:0], droop, over, ready, trim[3:0]
+                                    │ strobes, data, resets        ▲ kept bits
+                                    ▼                              │
+                              rds_retain (always on, drawn): ten thick-oxide latches ──► cal_ok
  pd ──► rds_header (thick-oxide PMOS and MOS decoupling) ──► vdd_sw
 ```
 
-rds_ctrl and rds_encoder sit on vdd_sw behind rds_header and lose their state in power-down. rds_keep stays
-on vdd and holds the trim and cal_ok in kit latches, so the pins trim[3:0] show the kept trim, also while a
+rds_ctrl and rds_encoder sit on vdd_sw behind rds_header and lose their state in power-down. The two trim
+banks, the bank select and cal_ok are kept in rds_retain, a drawn block of thick-oxide latches on vdd that
+leaks about 0.2 to 0.8 nA a bit at fast. rds_keep stays on vdd with the synchroniser, the clamped strobes and
+data of those latches and the kept-trim multiplexer, so the pins trim[3:0] show the kept trim, also while a
 calibration runs. A cal_start pulse that begins and ends inside power-down is lost, and one still high at the
 release is served after the wake count.
 

@@ -65,7 +65,8 @@ cal_start during the wake count is served after it, and one that begins and ends
 after the trim jumps from 15 back to 0, and it fails safely.
 
 **Power-down.** pd cuts the cells' dividers, parks their inputs and opens the ladder's top switch at once. The
-controller and encoder lose their supply, and the trim and cal_ok are kept in latches on vdd.
+controller and encoder lose their supply. The two trim banks, the bank select and cal_ok are kept in
+rds_retain, a drawn block of thick-oxide latches on vdd, which rst_n sets to trim 8 with cal_ok low.
 
 ## Results
 

@@ -160,6 +160,9 @@ The split run of pd_current at fast measured 0.630 uA for rds_keep, 0.132 uA for
 input cells and 0.002 uA through the header, 0.816 uA in all against the 1 uA row
 (`signoff sim signoff/rds.toml pd_current --corner fast`, with rds_logic.spice in rds_top).
 
+The ten latches have since moved to rds_retain (Retention block below). rds_keep kept the other 41 cells,
+0.371 uA by the same Liberty count.
+
 - **Header too weak.** The first header, 30 um wide, carried a nearly constant 0.24 mA into the decoupling
   and the logic, and vdd_sw reached 90% 34.6 ns after pd fell at slow (power_up bench). The synchroniser
   released rds_ctrl at 0.79 V. A 75 um header charges it in 14.8 ns, inside one 50 MHz clock, and the rail
@@ -171,6 +174,80 @@ input cells and 0.002 uA through the header, 0.816 uA in all against the 1 uA ro
   gives every node a path of about 1 nA at the rail, and the bench then met all three rows at slow (0 errors,
   charge 15.5 ns, dip 0.58 mV) and at fast (0 errors, dip 2.25 mV), in 883 and 935 CPU seconds
   (`signoff sim signoff/rds.toml power_up --corner slow`, then fast). A gmin of 1e-11 did not help.
+
+## Retention block
+
+The ten kept bits left rds_keep's kit latches for rds_retain, a drawn block of thick-oxide latches on vdd.
+Each bit works as the kit's dllrq: a pass gate from d to the storage node opens while gate_n is low, a NAND2
+with reset_n and a clocked inverter close the loop, and an inverter drives q. Every device is an sg13_hv at
+0.45 um. In operating points of single devices at ff, 1.32 V, 105 C, a 1 um sg13_hv_nmos leaked 33 pA off,
+where a 1/0.13 um thin-oxide NMOS leaked 3.7 nA and a 1/1 um one 22.6 nA, since the kit's short devices have
+the higher threshold. At ss, 1.08 V, -20 C the same thick NMOS still carried 28 uA on, so a bit writes in
+a few ns with no need for long or stacked thin devices.
+
+The split run of pd_current at fast on the extracted blocks
+(`signoff sim signoff/rds.toml pd_current --corner fast` at 3e10c5c) gave these lines against the budget
+of the plan.
+
+| Line | Budget | Measured |
+|---|---|---|
+| Core, strings cut, inputs parked | 0.14 uA | 0.132 uA |
+| rds_retain, ten bits | 0.04 uA | 0.0016 uA |
+| rds_keep: clamps, synchroniser, buffers, kept-trim multiplexer | 0.42 uA | 0.367 uA |
+| Input buffers, pd inverter, clock NAND2 | 0.09 uA | 0.049 uA |
+| Header off | 0.01 uA | 0.002 uA |
+| Total, with split=0 | | 0.553 uA against the 1 uA row |
+
+rds_retain's own bench (benches/retain.sp) gave 0.82 nA a bit with every bit at 1 and 0.20 nA at 0 at
+fast, and a write in 5.3 ns at slow against the controller's 20 ns strobe (`signoff run
+signoff/rds_retain.toml` at 3e10c5c, extracted). The bench also holds the pattern through data moving
+under shut strobes, a droop to 0.9 V and a 300 mV step down and back with 200 ps edges, which at 1.08 V
+takes the rail to 0.78 V. Once outside CI, its runs at the crossings gave 0 errors with a write of 2.91 ns at fast with
+1.08 V and 5.01 ns at slow with 105 C (`signoff sim signoff/rds_retain.toml retain --corner fast --at
+vdd=1.08`, then `--corner slow --at temp=105`), so no case became a row of its own.
+
+- **Our own symbols.** xschem wrote "IS MISSING" for the bit in rds_retain.sch, since the kit's search
+  path does not reach xschem/. The netlist rule appends the folder to XSCHEM_LIBRARY_PATH.
+- **Strings in the control language.** `if $edge eq rise` failed in benches/retain.sp, since `if` takes
+  vectors. The bench keeps the edge of each write as a number beside its name.
+- **Operating point with the latches.** With rds_retain in the core fixture, droop_step found no operating
+  point at tt after gmin and source stepping, because each bit is a loop with nothing to choose its side.
+  The fixture holds the bits at their reset state with `.ic`, and droop_step then gave 2.487 ns and
+  464.6 ns at tt as before (`signoff sim signoff/rds.toml droop_step --corner tt`).
+- **Inner nets of a nested block.** power_up forces the kept state on rds_retain's inner nets. signoff
+  renames a drawn block's inner nets in probes on a top-level instance only, so `.ic v(xtop.xretain.xbank0_0.x)`
+  reached ngspice unchanged and failed as a syntax error. The bench names the extracted nets
+  (xtop.xretain.xbank0_0_x). awake and cal_ok are now ports of rds_logic and rds_top, which ngspice names
+  by the parent's net, so the bench uses xtop.awake and cal_ok. power_up then met its rows at slow with
+  0 errors, charge 15.3 ns and dips of 0.54 to 0.60 mV (`signoff sim signoff/rds.toml power_up --corner slow`).
+- **First layout of rds_retain.** The kit's DRC found 18 items. M1.b and M2.b were notches where a via
+  stood out of a short metal1 bridge or two vias on one metal2 drop left a narrow gap, so bridges are now
+  as tall as their vias and drops as wide. M1.d was a via pad too small on a 0.3 um drain, now 0.36 um.
+  NW.e1 wants the n-well 0.62 um around a thick-oxide n tie, and pSD.j1 0.4 um from the p tie's implant to a
+  thick n gate, so the well reaches 0.55 um above the bit and the p tie moved down 0.03 um.
+- **Antenna rules of the core.** The kit's antenna deck found 70 Ant.b items in rds_core, on Metal3 to
+  TopMetal2 at the pd gates of the tap and node pull-downs in cells 1 to 7. The lower pd track ran as a
+  rail across all nine cells, about 125 um2 of metal3 over 0.55 um2 of gate at the metal3 step, a ratio of
+  about 229 against 200. The track now runs only where a cell lands on it, and a link that would reach one
+  track alone is left out, which also keeps a lone via3 out of the dummy cells (M4.d). The deck then found
+  0 items in both blocks, and the core's DRC, LVS and core_step rows passed again
+  (`signoff run signoff/rds_core.toml`, with core_delay at 2.12, 3.22, 1.40, 2.00 and 2.24 ns as
+  before).
+- **Antenna deck and signoff.** The deck's thread count comes from --density_thr, not --mp, so
+  layout/antenna.sh passes both. As a command bench of the block's configuration, signoff ran it but
+  refused its figure, since the command never reads the block's netlist. The count is therefore our own
+  check, `make antenna`, which `make test` runs before the sign-off.
+- **Hold of the kept bits.** With the bit's Liberty, the assembled hold came out at -1.335 ns at slow and
+  -0.545 ns at fast, on bank and select data launched by the edge that closes their strobe, against a hold
+  of 1.27 and 0.51 ns. rds_ctrl never changes that data on that edge, which the logic bench checks in every
+  case, so flow/rds_top.sdc moves the hold check one clock later with a multicycle hold. The kit latch's
+  reset recovery against the set strobe is no longer timed, because the bench prints no recovery figure
+  for the bit.
+- **First constraints of rds_keep without latches.** cal_ok_reset_n had both a clock output budget and
+  rst_n's 5 ns bound, and OpenSTA took the output delay off the bound, giving -1.278 ns. The kept bits came
+  in at 0 delay against ideal strobe clocks, so the trim pins showed -0.095 ns of hold. cal_ok_reset_n is
+  now bounded from cal_ok_clear and rst_n alone, and the kept bits are budgeted against clk like rds_ctrl's
+  other inputs.
 
 ## Droop from the low end of the range
 
@@ -415,10 +492,14 @@ about a tenth of the time.
   leaves them out of flow.violations.
 - **Tightest hold.** The worst hold slack, 0.041 ns at fast in the assembled netlist, is bank or select data
   launched by the edge that closes its latch. rds_ctrl never changes the data on that edge, so the check is
-  pessimistic, and we kept it without an exception.
+  pessimistic, and we kept it without an exception. With rds_retain the bit's own hold made that check fail,
+  and it now carries a multicycle hold (Retention block above). The worst hold is then 0.050 ns at fast in
+  rds_keep, core_trim_n to core_trim (`sh flow/run.sh` on the change that brought rds_retain).
 - **Timing exceptions.** awake is a false path into the kept latches, because it only changes while every
   strobe is low, and cal_ok_clear has no hold check against the close of the set strobe, because rds_ctrl
-  never raises both on one start edge. Both rest on the RTL's sequences and were not proven formally.
+  never raises both on one start edge. Both rest on the RTL's sequences and were not proven formally. With
+  rds_retain the first holds into the bits, the second is gone with the latch's recovery check, and the
+  multicycle hold on the kept data rests on the same sequences, which the logic bench checks.
 
 ## Records on the model
 
