@@ -1,7 +1,7 @@
 // Wake-up and trim calibration controller of the rebound droop sensor, in the switched domain.
 // Its only reset is rds_keep's power-up synchroniser. After the release it counts 160 clocks for the
 // taps to settle, raises ready and stops its own clock. A rising cal_start sweeps the trim from 0 to 15
-// twice, checks the midpoint of the valid window and writes it into the idle bank of rds_keep, then
+// twice, checks the midpoint of the valid window and writes it into the idle bank of rds_retain, then
 // switches the bank select and sets cal_ok, one clock apart, with strobes that come straight from flops.
 `timescale 1ns / 1ps
 

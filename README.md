@@ -37,14 +37,16 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the macro for an 
 timing, power and main curves.
 
 The core and macro benches simulate the extracted core (rds_core from layout/, signoff's extraction with the
-resistor bodies merged). The core benches, power_up and pd_current run the synthesised encoder and rds_keep at
-transistor level, power_up and pd_current the synthesised controller too. The whole-macro benches (macro,
-wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit buffers. The cell benches
-(bcmp_track, trim_sweep, noise) simulate the schematic cell alone. The model bench fits the real-number model
-at each corner to the schematic cell and the extracted core and compares its delay with the extracted core's.
-The figures below come from the clean-clone CI run of a10f102 (`.ci/run` on a fresh clone of that commit, CI
-exit 0, both configurations SIGNOFF PASS), unless the last column names another run. The runs of c4b1838 and
-57e74d3 gave every figure the same. Rows at every corner give
+resistor bodies merged) and the extracted rds_retain. The core benches, power_up and pd_current run the
+synthesised encoder and rds_keep at transistor level, power_up and pd_current the synthesised controller too.
+The whole-macro benches (macro, wakeup) co-simulate the RTL of all three logic blocks in Icarus behind kit
+buffers, with rds_retain at transistor level beside them. The cell benches (bcmp_track, trim_sweep, noise)
+simulate the schematic cell alone, and the retain bench the extracted rds_retain alone. The model bench fits
+the real-number model at each corner to the schematic cell and the extracted core and compares its delay with
+the extracted core's. The figures below come from the clean-clone CI run of 57c8679 (`.ci/run` on a fresh
+clone of that commit with an empty HOME, CI exit 0, all three configurations SIGNOFF PASS), unless the last
+column names another run. Every figure that the run of 57e74d3 also had came out the same, except those of
+pd_current, power_up_dip at fast and flow_hold, which the retention block moved. Rows at every corner give
 tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says otherwise.
 
 | Row | Limit | Figure | Run |
@@ -60,20 +62,24 @@ tt, slow, fast, sf and fs in that order, and the others are at tt unless the row
 | calibration_accepted | 1 | 1 at every corner | CI run |
 | detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns, extracted | CI run |
 | function_corners | 0 errors | 0 at every corner | CI run |
-| pd_current, fast | at most 1 uA | 0.856 uA (rds_keep 0.672, core 0.132, inputs 0.050, header 0.002) | CI run, with its split run |
+| pd_current, fast | at most 1 uA | 0.553 uA (rds_keep 0.367, core 0.132, inputs 0.049, rds_retain 0.002, header 0.002) | CI run, with its split run |
 | power_up, slow and fast | 0 errors | 0 and 0 | CI run |
-| power_up_charge, slow | at most 20 ns | 15.5 ns | CI run |
-| power_up_dip, slow and fast | at most 10 mV | 0.58 and 2.26 mV | CI run |
+| power_up_charge, slow | at most 20 ns | 15.3 ns | CI run |
+| power_up_dip, slow and fast | at most 10 mV | 0.60 and 2.01 mV | CI run |
 | wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | CI run |
 | wake_code, slow | 0 errors | 0 | CI run |
 | function_typ, whole macro | 0 errors | 0, trim 8, cal_ok high, ready 3.24 us after pd fell | CI run |
 | model_agreement, delay error | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33%, model against extracted | CI run |
 | model_tau, fitted time constant | 165 to 500 ns | 326, 493, 187, 362, 273 ns, model fitted to extracted | CI run |
-| logic_bench | 0 failures | 0 of 7922 checks, RTL around the model | CI run |
+| logic_bench | 0 failures | 0 of 14267 checks, RTL around the model and rds_retain's model | CI run |
 | logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run |
 | flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run |
 | flow_setup, slow and fast, 5% derate | at least 0 ns | 0.349 ns | CI run |
-| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.041 ns | CI run |
+| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.050 ns | CI run |
+| retain_write, rds_retain alone | at most 20 ns | 2.71, 5.32, 1.92, 3.55, 3.86 ns, extracted | CI run |
+| retain_hold, rds_retain alone | 0 errors | 0 at every corner, extracted | CI run |
+| retain_leak_one and retain_leak_zero, fast | printed, aim 2 nA a bit | 0.82 and 0.20 nA a bit, extracted | CI run |
+| antenna, both drawn blocks | 0 violations | 0 and 0 | CI run, `make antenna` |
 | threshold_noise, an estimate from .noise | printed | 232, 203, 297, 198, 276 uV rms, schematic | CI run |
 | code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | CI run, tt |
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
@@ -85,8 +91,8 @@ corners. There code_levels stops with 'timestep too small' at slow, so the slow 
 (doc/design_notes.md, Benches). The crossings, the records on the model and the notes on the flow are in
 doc/design_notes.md. All four planted faults were caught in the CI run: the long node capacitor by
 dwell_step_residual, the small tap capacitors by model_tau (101 ns at fast), the midpoint rounded up by
-logic_bench (63 failures) and the shorted trim bar by the core's LVS, and again in the runs of c4b1838 and
-57e74d3. signoff/pending is empty.
+logic_bench (63 failures) and the shorted trim bar by the core's LVS. The retention block brings no planted
+fault of its own. signoff/pending lists one item, ci_time, below.
 
 ## Running it
 
@@ -96,39 +102,40 @@ failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make test` | Builds everything from source, runs the project's own tests, then `signoff run` on signoff/rds.toml and signoff/rds_core.toml side by side, and prints signoff/pending |
+| `make test` | Builds everything from source, runs the project's own tests and the antenna check, then `signoff run` on signoff/rds.toml, signoff/rds_core.toml and signoff/rds_retain.toml side by side, and prints signoff/pending |
 | `make macro` | Runs the whole macro at the typical corner (wake, calibration through the co-simulated logic, droop and overshoot steps) |
-| `make layout`, `make extracted` | Draws the core in Magic into build/layout and extracts it, with the resistor bodies merged |
+| `make layout`, `make extracted` | Draws rds_core and rds_retain in Magic into build/layout with their LEFs, and extracts the core with the resistor bodies merged |
+| `make antenna` | The kit's KLayout antenna rules on both drawn blocks, which fails on any violation |
+| `make retain-liberty` | Runs rds_retain's bench at slow and fast and writes the bit's Liberty and the structural rds_retain into flow/ |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (doc/design_notes.md) |
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 | `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
 | `make logic-test` | The logic bench around the model and the reset test of the synthesised logic, as the logic bench of the sign-off runs them |
-| `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly, into build/flow |
+| `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
 | `make model-records` | The model bench at tt, then the calibration over 1,000 mismatch draws and the droop map on the model, outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 57e74d3 passed in
-1705 s (28.4 minutes) on 8 cores, within the 30 minutes that it aims at, with every figure the same as in the
-run of a10f102. Its rows took 1517 s and add up to about 199 CPU minutes, the longest run was the macro bench
-at 20.9 minutes, and the planted faults took 176 s after the rows. Earlier runs of the same benches on the same
-machine took 2319 s (a10f102) and 1853 s (c4b1838), with each bench up to 1.57 times the CPU time that it took
-in the run of e9488b6 (doc/design_notes.md, CI time with the model, the logic and the flow).
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 57c8679 passed in
+2189 s (36.5 minutes) on 8 cores, over the 30 minutes that it aims at, which signoff/pending lists as ci_time.
+Its rows took 1971 s, the longest run was the macro bench at 32.8 minutes, and the planted faults took 199 s
+after the rows. The macro bench took 20.9 minutes in the run of 57e74d3, before it carried rds_retain and the
+bridges to it at transistor level (doc/design_notes.md, CI time with the retention block).
 
-`signoff run --release` was tried on both configurations at a10f102, with the lock compared. Both ended SIGNOFF
+`signoff run --release` was tried on the macro's and the core's configurations at a10f102, with the lock compared. Both ended SIGNOFF
 PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| xschem/ | Schematics and symbols of rds_bcmp, rds_divider and rds_header, netlisted by xschem into build/ |
+| xschem/ | Schematics and symbols of rds_bcmp, rds_divider, rds_header and rds_retain with its bit, netlisted by xschem into build/ |
 | spice/ | rds_core, rds_top, rds_logic (the synthesised logic of both domains) and its d_cosim stand-in |
 | rtl/ | rds_ctrl, rds_encoder, rds_keep and rds_logic, which joins them, in SystemVerilog |
-| model/ | The real-number model of the core and of the macro, its bench (model/bench.py) and the benches of its records |
-| flow/ | The OpenROAD flow script of the logic, its configuration, constraints and timing of the assembly |
-| layout/ | The Magic script of rds_core, the GDS clean-up and the extraction configuration |
+| model/ | The real-number model of the core and of the macro, the behavioural model of rds_retain, the model's bench (model/bench.py) and the benches of its records |
+| flow/ | The OpenROAD flow script of the logic, its configuration, constraints and timing of the assembly, and the Liberty of the retention bit that scripts/retain_liberty.py generates |
+| layout/ | The Magic scripts of rds_core and rds_retain, the GDS clean-up, the extraction configuration and the antenna check |
 | benches/ | One ngspice deck for each row, the shared trim search and the core and macro fixtures |
-| scripts/ | Synthesis, the conversion of its netlists to SPICE, the merge of the extracted resistor bodies and the layout plot |
-| signoff/ | The locked limits, the two configurations and the open items |
+| scripts/ | Synthesis, the conversion of its netlists to SPICE, the check of the co-simulation's port order, the retention bit's Liberty, the merge of the extracted resistor bodies and the layout plot |
+| signoff/ | The locked limits, the three configurations and the open items |
 | sweeps/ | The configurations of the crossings and of the mismatch record |
 | mk/ | The make rules of the logic, layout, extraction and sweeps |
 | tests/ | The logic bench and reset test, the planted faults and the tests of the project's own scripts |
@@ -136,4 +143,7 @@ PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, si
 
 ![rds_core layout](doc/rds_core_layout.png)
 
-doc/rds_core_layout.png is made by scripts/layout_png.py from build/layout/rds_core.gds.
+![rds_retain layout](doc/rds_retain_layout.png)
+
+doc/rds_core_layout.png and doc/rds_retain_layout.png are made by scripts/layout_png.py from
+build/layout/rds_core.gds and build/layout/rds_retain.gds.

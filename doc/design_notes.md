@@ -552,3 +552,27 @@ the run of c4b1838 is the machine's speed.
 - **Parameters defined twice.** ngspice dropped one of the last `.param` values of a deck for each parameter
   that the deck defined twice (the header's vdd and the deck's own), so the model bench ends each deck with
   spare parameters that take the loss.
+
+## CI time with the retention block
+
+The clean-clone CI run of 57c8679, the first with rds_retain, passed in 2189 s, over the 30 minutes that CI
+aims at, so ci_time is back in signoff/pending. Its rows took 1971 s and its planted faults 199 s. The
+whole-macro bench was the longest run at 1968 s, against 1254 s in the run of 57e74d3, and the other benches
+of the macro's configuration took about 190 CPU minutes in all (droop_min 58, power_up 26, steps 20,
+droop_step 20, wakeup 20, ramp 14, droop_low 12). rds_retain's configuration took 247 s for its DRC and 461 s
+for its five bench runs on one job beside them.
+
+Profiles of the macro bench's first 2.5 us at tt, each run alone (`signoff sim` of a copy of the deck, with
+`rusage` at the end), show where the macro bench's time went. All three took about 43,000 iterations.
+
+| Copy | Transient time |
+|---|---|
+| Logic and wrapper of 57e74d3, no rds_retain | 141 s |
+| New wrapper, rds_retain replaced by resistors | 177 s |
+| New wrapper and the extracted rds_retain, as in CI | 226 s |
+
+A chain of 200 thin-oxide or thick-oxide devices cost the same per iteration, so the thick oxide is not the
+cause. The 22 new bridge ports with their kit buffers and the 140 devices of rds_retain each add about a
+third to the cost of an iteration. Both are the macro's own circuit at transistor level, which the
+specification asks of the whole-circuit bench, so we kept them. Even with the macro bench at its old length
+the other rows' CPU time would hold the run near 30 minutes.
