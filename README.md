@@ -118,7 +118,9 @@ failed is on the list of open items in signoff/pending.
 2189 s (36.5 minutes) on 8 cores, over the 30 minutes that it aims at, which signoff/pending lists as ci_time.
 Its rows took 1971 s, the longest run was the macro bench at 32.8 minutes, and the planted faults took 199 s
 after the rows. The macro bench took 20.9 minutes in the run of 57e74d3, before it carried rds_retain and the
-bridges to it at transistor level (doc/design_notes.md, CI time with the retention block).
+bridges to it at transistor level (doc/design_notes.md, CI time with the retention block). The clean-clone
+run of 75f88b7, which changed only documents, passed in 2407 s with the macro bench at 36.4 minutes and every
+figure the same.
 
 `signoff run --release` was tried on the macro's and the core's configurations at a10f102, with the lock compared. Both ended SIGNOFF
 PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.

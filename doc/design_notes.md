@@ -575,4 +575,5 @@ A chain of 200 thin-oxide or thick-oxide devices cost the same per iteration, so
 cause. The 22 new bridge ports with their kit buffers and the 140 devices of rds_retain each add about a
 third to the cost of an iteration. Both are the macro's own circuit at transistor level, which the
 specification asks of the whole-circuit bench, so we kept them. Even with the macro bench at its old length
-the other rows' CPU time would hold the run near 30 minutes.
+the other rows' CPU time would hold the run near 30 minutes. The clean-clone CI run of 75f88b7, with the
+same benches, passed in 2407 s with the macro bench at 2182 s and every figure the same.
