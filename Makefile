@@ -42,7 +42,8 @@ pending:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The antenna rules and the unit tests gate the run. The open items print whatever the sign-off gives, and its exit status is the target's
+# The unit tests and the antenna rules gate the run. The open items print whatever the sign-off
+# gives, and its exit status is the target's
 test: all
 	$(MAKE) unit
 	$(MAKE) antenna
