@@ -249,6 +249,26 @@ vdd=1.08`, then `--corner slow --at temp=105`), so no case became a row of its o
   now bounded from cal_ok_clear and rst_n alone, and the kept bits are budgeted against clk like rds_ctrl's
   other inputs.
 
+## Trip select and overshoot recovery
+
+### CPU estimates before the rows
+
+We estimated each new row's CPU time before writing it, from the CPU times of the clean-clone CI run of
+57c8679 (droop_min 58 CPU minutes over its 35 runs, ramp 14 over 5, power_up 26 over 6) and the measured
+cost of clocked transistor logic (notes on the tools, about 15 us of CPU a device and time point). Each
+estimate assumes the shared run that architecture.md plans (M5).
+
+| Row | Where it runs | Estimate |
+|---|---|---|
+| sense_trip, sense_over_trip, with their 30 draws | two more bisections in each droop_min run, after the same trim search | about 16 CPU minutes over 35 runs |
+| sense_ramp, sense_switch | one fall of the whole range at lo + j, one rise at hi - j and five code changes at rest, in the ramp run after its ramp | about 13 CPU minutes over 5 runs |
+| sense_drift, sense_drift_trip | one run at tt, one trim search at 27 C, then rest checks and two bisections at -20 C and 105 C | about 4 CPU minutes |
+| recover_hold, recover_release, recover_rearm | one run a corner at tt and slow, one trim search with the clock parked, then five cases from forced states with rds_recover at transistor level and a 50 MHz clock | about 28 CPU minutes |
+
+That is about 61 CPU minutes, against about 14 that the 30-minute aim leaves (architecture.md, CI time).
+The run is already over its aim because of the whole-macro bench alone, so these rows lengthen the CI run
+only where their CPU time no longer fits beside that one run.
+
 ## Droop from the low end of the range
 
 The design review estimated about 35 ns at slow for a droop from 1.08 V to 0.9 V, with the slave in weak
