@@ -27,7 +27,8 @@ Vmeter_gate bank0_gate_drive bank0_gate_n 0
 
 * Data lines: 0 until pattern A for bank0 at 200 ns and for bank1 at 250 ns, all high at 360 ns and all
 * low at 400 ns with every strobe shut, pattern B at 1000 and 1050 ns, the transparent change at 1170 ns,
-* all high at 1250 ns and low again at 1290 ns
+* all high at 1250 ns and low again at 1290 ns. Lines 4 to 7 repeat lines 0 to 3, so neighbouring lines
+* and bits hold opposite values in patterns A and B.
 Vdata_n0 data_n0 0 PWL(0 {vdd} 250n {vdd} 250.2n 0 360n 0 400n 0 400.2n {vdd} 1000n {vdd} 1000.2n 0 1050n 0
 + 1050.2n {vdd} 1170n {vdd} 1170.2n 0 1250n 0 1290n 0 1290.2n {vdd})
 Vdata_n1 data_n1 0 PWL(0 {vdd} 200n {vdd} 200.2n 0 250n 0 250.2n {vdd} 360n {vdd} 360.2n 0 400n 0 400.2n {vdd}
@@ -44,6 +45,10 @@ Xdata0 bank_data0_drive data_n0 0 vdd 0 sg13g2_nor2_1
 Xdata1 bank_data1 data_n1 0 vdd 0 sg13g2_nor2_1
 Xdata2 bank_data2 data_n2 0 vdd 0 sg13g2_nor2_1
 Xdata3 bank_data3 data_n3 0 vdd 0 sg13g2_nor2_1
+Xdata4 bank_data4 data_n0 0 vdd 0 sg13g2_nor2_1
+Xdata5 bank_data5 data_n1 0 vdd 0 sg13g2_nor2_1
+Xdata6 bank_data6 data_n2 0 vdd 0 sg13g2_nor2_1
+Xdata7 bank_data7 data_n3 0 vdd 0 sg13g2_nor2_1
 Xdata_select select_data select_n 0 vdd 0 sg13g2_nor2_1
 Xdata_cal_ok cal_ok_data cal_ok_n 0 vdd 0 sg13g2_nor2_1
 Vmeter_data bank_data0_drive bank_data0 0
@@ -57,24 +62,37 @@ Xreset_cal_ok cal_ok_reset_n reset vdd vdd 0 sg13g2_and2_1
 Vmeter_reset bank_reset_drive bank_reset_n 0
 
 Xretain vretain 0 bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n
-+ bank_data0 bank_data1 bank_data2 bank_data3 select_data cal_ok_data bank_reset_n select_reset_n cal_ok_reset_n
-+ bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok rds_retain
++ bank_data0 bank_data1 bank_data2 bank_data3 bank_data4 bank_data5 bank_data6 bank_data7
++ select_data cal_ok_data bank_reset_n select_reset_n cal_ok_reset_n
++ bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7
++ bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok rds_retain
 
-* Next stage: the kept-trim multiplexers of rds_keep, and cal_ok's pin load
+* Next stage: the kept-trim multiplexers of rds_keep, one more multiplexer for each pair of edge-distance
+* bits in place of rds_ctrl's own choice between the banks, and cal_ok's pin load
 Xmux0 trim0 bank0_0 bank1_0 select vdd 0 sg13g2_mux2_1
 Xmux1 trim1 bank0_1 bank1_1 select vdd 0 sg13g2_mux2_1
 Xmux2 trim2 bank0_2 bank1_2 select vdd 0 sg13g2_mux2_1
 Xmux3 trim3 bank0_3 bank1_3 select vdd 0 sg13g2_mux2_1
+Xmux4 edge0 bank0_4 bank1_4 select vdd 0 sg13g2_mux2_1
+Xmux5 edge1 bank0_5 bank1_5 select vdd 0 sg13g2_mux2_1
+Xmux6 edge2 bank0_6 bank1_6 select vdd 0 sg13g2_mux2_1
+Xmux7 edge3 bank0_7 bank1_7 select vdd 0 sg13g2_mux2_1
 Ctrim0 trim0 0 5f
 Ctrim1 trim1 0 5f
 Ctrim2 trim2 0 5f
 Ctrim3 trim3 0 5f
+Cedge0 edge0 0 5f
+Cedge1 edge1 0 5f
+Cedge2 edge2 0 5f
+Cedge3 edge3 0 5f
 Ccal_ok cal_ok 0 10f
 
 .control
 save vdd bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n bank_data0 bank_data1 bank_data2 bank_data3
+save bank_data4 bank_data5 bank_data6 bank_data7
 save bank_reset_n select_reset_n cal_ok_reset_n xretain.xbank0_0.g
-save bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok
+save bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7
+save bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok
 save i(vretain) i(vmeter_gate) i(vmeter_data) i(vmeter_reset)
 tran 0.1n 1750n
 
@@ -89,10 +107,10 @@ let low_end = 0.1*m_level
 let high_end = 0.9*m_level
 
 * Stored pattern at each check: power-up reset, pattern A, A after the rail events, pattern B,
-* B after the transparent window, all ones, all zeros. Bits in the order of the save line.
+* B after the transparent window, all ones, all zeros. Bits in the order of the save lines.
 compose check_times values 190e-9 360e-9 1000e-9 1140e-9 1240e-9 1450e-9 1550e-9
-compose expect_bank0 values 0 10 10 5 5 15 0
-compose expect_bank1 values 0 5 5 10 10 15 0
+compose expect_bank0 values 0 170 170 85 85 255 0
+compose expect_bank1 values 0 85 85 170 170 255 0
 compose expect_select values 0 1 1 0 0 1 0
 compose expect_cal_ok values 0 1 1 1 1 1 0
 let state_errors = 0
@@ -100,19 +118,19 @@ let check_k = 0
 while check_k lt 7
   let at = check_times[check_k]
   let bit_k = 0
-  foreach bit bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok
-    if bit_k lt 4
+  foreach bit bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7 bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok
+    if bit_k lt 8
       let word = expect_bank0[check_k]
       let position = bit_k
     else
       let word = expect_bank1[check_k]
-      let position = bit_k - 4
+      let position = bit_k - 8
     end
     let expect = floor(word/(2^position)) - 2*floor(word/(2^(position + 1)))
-    if bit_k eq 8
+    if bit_k eq 16
       let expect = expect_select[check_k]
     end
-    if bit_k eq 9
+    if bit_k eq 17
       let expect = expect_cal_ok[check_k]
     end
     let m_value = unset
@@ -134,10 +152,16 @@ set write_starts = ( 219n 219n 269n 269n 299n 329n 1019n 1019n 1019n 1019n 1069n
 set write_edges = ( rise rise rise rise rise rise fall fall rise rise fall fall rise rise fall )
 set write_rises = ( 1 1 1 1 1 1 0 0 1 1 0 0 1 1 0 )
 set write_bits = ( bank0_1 bank0_3 bank1_0 bank1_2 select cal_ok bank0_1 bank0_3 bank0_0 bank0_2 bank1_0 bank1_2 bank1_1 bank1_3 select )
+* bits 7:4 of both banks
+set write_strobes = ( $write_strobes bank0_gate_n bank0_gate_n bank1_gate_n bank1_gate_n bank0_gate_n bank0_gate_n bank0_gate_n bank0_gate_n bank1_gate_n bank1_gate_n bank1_gate_n bank1_gate_n )
+set write_starts = ( $write_starts 219n 219n 269n 269n 1019n 1019n 1019n 1019n 1069n 1069n 1069n 1069n )
+set write_edges = ( $write_edges rise rise rise rise fall fall rise rise fall fall rise rise )
+set write_rises = ( $write_rises 1 1 1 1 0 0 1 1 0 0 1 1 )
+set write_bits = ( $write_bits bank0_5 bank0_7 bank1_4 bank1_6 bank0_5 bank0_7 bank0_4 bank0_6 bank1_4 bank1_6 bank1_5 bank1_7 )
 let gate_q_max = 0
 let write_max = 0
 let write_k = 1
-while write_k le 15
+while write_k le 27
   set k = "$&write_k"
   set strobe = $write_strobes[$k]
   set start = $write_starts[$k]
@@ -174,7 +198,7 @@ end
 
 * Data to q through the open bank0 latch, both edges
 let data_q_max = 0
-foreach bit 0 1 2 3
+foreach bit 0 1 2 3 4 5 6 7
   let m_data = unset
   let m_q = unset
   meas tran m_data when v(bank_data$bit)=$&half cross=1 td=1169n
@@ -186,12 +210,12 @@ end
 * Reset to q, every bit from 1
 let reset_q_max = 0
 let bit_k = 0
-foreach bit bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok
+foreach bit bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7 bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok
   set reset_pin = bank_reset_n
-  if bit_k eq 8
+  if bit_k eq 16
     set reset_pin = select_reset_n
   end
-  if bit_k eq 9
+  if bit_k eq 17
     set reset_pin = cal_ok_reset_n
   end
   let m_reset = unset
@@ -215,8 +239,8 @@ meas tran m_fall_end when v(bank0_1)=$&low_end fall=1 td=1019n
 let measure_failures = measure_failures + (m_rise_start eq unset) + (m_rise_end eq unset)
 let measure_failures = measure_failures + (m_fall_start eq unset) + (m_fall_end eq unset)
 
-* Input capacitance of one bit from the charge of one edge: the bank0 strobe's four bits, data line
-* 0's two shut pass gates, the bank reset's eight bits
+* Input capacitance of one bit from the charge of one edge: the bank0 strobe's eight bits, data line
+* 0's two shut pass gates, the bank reset's sixteen bits
 let m_gate_charge = unset
 let m_data_charge = unset
 let m_reset_charge = unset
@@ -241,11 +265,11 @@ let data_q_ns = data_q_max*1e9
 let reset_q_ns = reset_q_max*1e9
 let q_rise_ns = (m_rise_end - m_rise_start)*1e9
 let q_fall_ns = (m_fall_end - m_fall_start)*1e9
-let cap_gate_ff = abs(m_gate_charge)/m_level/4*1e15
+let cap_gate_ff = abs(m_gate_charge)/m_level/8*1e15
 let cap_data_ff = abs(m_data_charge)/m_level/2*1e15
-let cap_reset_ff = abs(m_reset_charge)/m_level/8*1e15
-let leak_one_na = m_leak_one/10*1e9
-let leak_zero_na = m_leak_zero/10*1e9
+let cap_reset_ff = abs(m_reset_charge)/m_level/16*1e15
+let leak_one_na = m_leak_one/18*1e9
+let leak_zero_na = m_leak_zero/18*1e9
 echo "state_errors = $&state_errors"
 echo "measure_failures = $&measure_failures"
 echo "errors = $&errors"

@@ -12,10 +12,18 @@ set bits {
   bank0_1 bank_data1  bank0_gate_n  bank_reset_n
   bank0_2 bank_data2  bank0_gate_n  bank_reset_n
   bank0_3 bank_data3  bank0_gate_n  bank_reset_n
+  bank0_4 bank_data4  bank0_gate_n  bank_reset_n
+  bank0_5 bank_data5  bank0_gate_n  bank_reset_n
+  bank0_6 bank_data6  bank0_gate_n  bank_reset_n
+  bank0_7 bank_data7  bank0_gate_n  bank_reset_n
   bank1_0 bank_data0  bank1_gate_n  bank_reset_n
   bank1_1 bank_data1  bank1_gate_n  bank_reset_n
   bank1_2 bank_data2  bank1_gate_n  bank_reset_n
   bank1_3 bank_data3  bank1_gate_n  bank_reset_n
+  bank1_4 bank_data4  bank1_gate_n  bank_reset_n
+  bank1_5 bank_data5  bank1_gate_n  bank_reset_n
+  bank1_6 bank_data6  bank1_gate_n  bank_reset_n
+  bank1_7 bank_data7  bank1_gate_n  bank_reset_n
   select  select_data select_gate_n select_reset_n
   cal_ok  cal_ok_data cal_ok_gate_n cal_ok_reset_n
 }

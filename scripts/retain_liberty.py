@@ -30,17 +30,18 @@ FIGURES = {
 SLEW_SHARE = 0.75
 
 # Bits in the order of the schematic: instance, data, strobe, reset and output nets
+BANK_WIDTH = 8
 BITS = [(f"bank{bank}_{bit}_bit", f"bank_data[{bit}]", f"bank{bank}_gate_n", "bank_reset_n",
-         f"bank{bank}[{bit}]") for bank in (0, 1) for bit in range(4)]
+         f"bank{bank}[{bit}]") for bank in (0, 1) for bit in range(BANK_WIDTH)]
 BITS += [("select_bit", "select_data", "select_gate_n", "select_reset_n", "select"),
          ("cal_ok_bit", "cal_ok_data", "cal_ok_gate_n", "cal_ok_reset_n", "cal_ok")]
 
 PORTS = [("input", "", name) for name in ("bank0_gate_n", "bank1_gate_n", "select_gate_n", "cal_ok_gate_n")]
-PORTS += [("input", "[3:0] ", "bank_data")]
+PORTS += [("input", f"[{BANK_WIDTH - 1}:0] ", "bank_data")]
 PORTS += [("input", "", name) for name in ("select_data", "cal_ok_data", "bank_reset_n", "select_reset_n",
                                            "cal_ok_reset_n")]
-PORTS += [("output", "[3:0] ", "bank0"), ("output", "[3:0] ", "bank1"), ("output", "", "select"),
-          ("output", "", "cal_ok")]
+PORTS += [("output", f"[{BANK_WIDTH - 1}:0] ", name) for name in ("bank0", "bank1")]
+PORTS += [("output", "", name) for name in ("select", "cal_ok")]
 
 
 class FigureError(Exception):
@@ -183,7 +184,7 @@ def liberty(figures, corner, conditions, run):
 
 
 def verilog(run):
-    """rds_retain as ten rds_retain_bit cells, with the model's ports."""
+    """rds_retain as eighteen rds_retain_bit cells, with the model's ports."""
     lines = [f"// {run}, written by {GENERATOR}", "module rds_retain ("]
     lines += [f"  {direction:<6} {width:<6}{name}," for direction, width, name in PORTS]
     lines[-1] = lines[-1].rstrip(",")

@@ -60,16 +60,33 @@ def test_known_figures_give_known_liberty(tmp_path):
     assert pin_capacitance(fast, "reset_n") == 0.00235
 
 
-def test_netlist_has_ten_bits_on_the_schematic_nets(tmp_path):
+def test_netlist_has_eighteen_bits_on_the_schematic_nets(tmp_path):
     status, output = generate(tmp_path)
     assert status == 0
     netlist = (output / "rds_retain.v").read_text()
     bits = re.findall(r"^  rds_retain_bit (\w+) \(\.d\(([^)]*)\), \.gate_n\((\w+)\), \.reset_n\((\w+)\), "
                       r"\.q\(([^)]*)\)\);$", netlist, re.M)
-    assert len(bits) == 10
+    assert len(bits) == 18
+    assert len(set(bit[0] for bit in bits)) == 18
+    assert len(set(bit[4] for bit in bits)) == 18
     assert ("bank1_3_bit", "bank_data[3]", "bank1_gate_n", "bank_reset_n", "bank1[3]") in bits
+    assert ("bank0_4_bit", "bank_data[4]", "bank0_gate_n", "bank_reset_n", "bank0[4]") in bits
+    assert ("bank1_7_bit", "bank_data[7]", "bank1_gate_n", "bank_reset_n", "bank1[7]") in bits
     assert ("select_bit", "select_data", "select_gate_n", "select_reset_n", "select") in bits
     assert ("cal_ok_bit", "cal_ok_data", "cal_ok_gate_n", "cal_ok_reset_n", "cal_ok") in bits
+
+
+def test_netlist_ports_follow_the_schematic(tmp_path):
+    status, output = generate(tmp_path)
+    assert status == 0
+    netlist = (output / "rds_retain.v").read_text()
+    ports = re.findall(r"^  (input|output)\s+(\[7:0\] )?\s*(\w+),?$", netlist, re.M)
+    assert [(direction, width.strip(), name) for direction, width, name in ports] == [
+        ("input", "", "bank0_gate_n"), ("input", "", "bank1_gate_n"), ("input", "", "select_gate_n"),
+        ("input", "", "cal_ok_gate_n"), ("input", "[7:0]", "bank_data"), ("input", "", "select_data"),
+        ("input", "", "cal_ok_data"), ("input", "", "bank_reset_n"), ("input", "", "select_reset_n"),
+        ("input", "", "cal_ok_reset_n"), ("output", "[7:0]", "bank0"), ("output", "[7:0]", "bank1"),
+        ("output", "", "select"), ("output", "", "cal_ok")]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -116,5 +133,5 @@ def test_opensta_reads_the_liberty_without_warning(tmp_path):
                                 timeout=60)
         log = result.stdout + result.stderr
         assert result.returncode == 0, log
-        assert "cells 10" in log, log
+        assert "cells 18" in log, log
         assert not re.search(r"warning|error", log, re.I), log
