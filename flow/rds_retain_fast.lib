@@ -1,4 +1,4 @@
-/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at 3e10c5c, fast (ff, 1.32 V, 105 C), written by scripts/retain_liberty.py */
+/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at 1701c44-dirty, fast (ff, 1.32 V, 105 C), written by scripts/retain_liberty.py */
 /* Setup is data_q_ns and hold close_ns. Slews are 0.75 of the bench's 10 to 90% figures. */
 library (rds_retain_fast) {
   delay_model : table_lookup;
@@ -32,43 +32,43 @@ library (rds_retain_fast) {
     dont_use : true;
     pin (d) {
       direction : input;
-      capacitance : 0.025905;
+      capacitance : 0.044385;
       timing () {
         related_pin : "gate_n";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("1.0920");
+          values ("1.2430");
         }
         fall_constraint (scalar) {
-          values ("1.0920");
+          values ("1.2430");
         }
       }
       timing () {
         related_pin : "gate_n";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("0.5098");
+          values ("0.6159");
         }
         fall_constraint (scalar) {
-          values ("0.5098");
+          values ("0.6159");
         }
       }
     }
     pin (gate_n) {
       direction : input;
       clock : true;
-      capacitance : 0.018165;
+      capacitance : 0.017333;
       timing () {
         related_pin : "gate_n";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("1.9243");
+          values ("2.6205");
         }
       }
     }
     pin (reset_n) {
       direction : input;
-      capacitance : 0.006283;
+      capacitance : 0.006262;
     }
     pin (q) {
       direction : output;
@@ -78,16 +78,16 @@ library (rds_retain_fast) {
         timing_type : combinational;
         timing_sense : positive_unate;
         cell_rise (scalar) {
-          values ("1.0920");
+          values ("1.2430");
         }
         cell_fall (scalar) {
-          values ("1.0920");
+          values ("1.2430");
         }
         rise_transition (scalar) {
-          values ("0.2558");
+          values ("0.2609");
         }
         fall_transition (scalar) {
-          values ("0.1875");
+          values ("0.1905");
         }
       }
       timing () {
@@ -95,16 +95,16 @@ library (rds_retain_fast) {
         timing_type : falling_edge;
         timing_sense : non_unate;
         cell_rise (scalar) {
-          values ("1.6100");
+          values ("1.9000");
         }
         cell_fall (scalar) {
-          values ("1.6100");
+          values ("1.9000");
         }
         rise_transition (scalar) {
-          values ("0.2558");
+          values ("0.2609");
         }
         fall_transition (scalar) {
-          values ("0.1875");
+          values ("0.1905");
         }
       }
       timing () {
@@ -112,10 +112,10 @@ library (rds_retain_fast) {
         timing_type : clear;
         timing_sense : positive_unate;
         cell_fall (scalar) {
-          values ("1.0770");
+          values ("1.3030");
         }
         fall_transition (scalar) {
-          values ("0.1875");
+          values ("0.1905");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at 3e10c5c, slow (ss, 1.08 V, -20 C), written by scripts/retain_liberty.py */
+/* signoff sim signoff/rds_retain.toml retain --corner slow,fast at 1701c44-dirty, slow (ss, 1.08 V, -20 C), written by scripts/retain_liberty.py */
 /* Setup is data_q_ns and hold close_ns. Slews are 0.75 of the bench's 10 to 90% figures. */
 library (rds_retain_slow) {
   delay_model : table_lookup;
@@ -32,43 +32,43 @@ library (rds_retain_slow) {
     dont_use : true;
     pin (d) {
       direction : input;
-      capacitance : 0.026185;
+      capacitance : 0.044753;
       timing () {
         related_pin : "gate_n";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("3.2270");
+          values ("3.7320");
         }
         fall_constraint (scalar) {
-          values ("3.2270");
+          values ("3.7320");
         }
       }
       timing () {
         related_pin : "gate_n";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("1.2685");
+          values ("1.6237");
         }
         fall_constraint (scalar) {
-          values ("1.2685");
+          values ("1.6237");
         }
       }
     }
     pin (gate_n) {
       direction : input;
       clock : true;
-      capacitance : 0.017611;
+      capacitance : 0.016654;
       timing () {
         related_pin : "gate_n";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("5.3220");
+          values ("7.2162");
         }
       }
     }
     pin (reset_n) {
       direction : input;
-      capacitance : 0.005804;
+      capacitance : 0.005801;
     }
     pin (q) {
       direction : output;
@@ -78,16 +78,16 @@ library (rds_retain_slow) {
         timing_type : combinational;
         timing_sense : positive_unate;
         cell_rise (scalar) {
-          values ("3.2270");
+          values ("3.7320");
         }
         cell_fall (scalar) {
-          values ("3.2270");
+          values ("3.7320");
         }
         rise_transition (scalar) {
-          values ("0.5314");
+          values ("0.5478");
         }
         fall_transition (scalar) {
-          values ("0.3217");
+          values ("0.3277");
         }
       }
       timing () {
@@ -95,16 +95,16 @@ library (rds_retain_slow) {
         timing_type : falling_edge;
         timing_sense : non_unate;
         cell_rise (scalar) {
-          values ("4.7420");
+          values ("5.3280");
         }
         cell_fall (scalar) {
-          values ("4.7420");
+          values ("5.3280");
         }
         rise_transition (scalar) {
-          values ("0.5314");
+          values ("0.5478");
         }
         fall_transition (scalar) {
-          values ("0.3217");
+          values ("0.3277");
         }
       }
       timing () {
@@ -112,10 +112,10 @@ library (rds_retain_slow) {
         timing_type : clear;
         timing_sense : positive_unate;
         cell_fall (scalar) {
-          values ("3.0290");
+          values ("3.3710");
         }
         fall_transition (scalar) {
-          values ("0.3217");
+          values ("0.3277");
         }
       }
     }

@@ -9,8 +9,7 @@ for tool in yosys openroad sta make timeout python3; do
 done
 
 root=$(pwd)
-work=build/flow
-blocks="rds_ctrl rds_encoder rds_keep"
+blocks="rds_ctrl rds_recover rds_encoder rds_keep"
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 slow_lib=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 fast_lib=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -26,8 +25,11 @@ done
 export TMPDIR=/tmp TERM="${TERM:-dumb}" PROJECT_ROOT="$root" NUM_CORES=1
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
+# Under signoff the flow works in the run's own folder
+work=${SIGNOFF_DIR:-build}/flow
 rm -rf $work
 mkdir -p $work
+work=$(cd $work && pwd)
 
 fail() {
   echo "flow: $*" >&2
@@ -67,7 +69,7 @@ block_flow() {
     hierarchy -top $block; write_json $dir/rtl.json" > /dev/null || fail "$block: RTL not read"
   python3 flow/kept.py $dir/rtl.json $block > $dir/kept.txt
 
-  (cd $dir && BLOCK=$block KEPT_LIST=$root/$dir/kept.txt KEPT_RECORD=$root/$dir/kept_record.txt \
+  (cd $dir && BLOCK=$block KEPT_LIST=$dir/kept.txt KEPT_RECORD=$dir/kept_record.txt \
     timeout 1200 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=. > flow.log 2>&1) ||
     fail "$block: the flow stopped, see $dir/flow.log"
 
@@ -82,12 +84,20 @@ block_flow() {
   drc_items $dir/density/6_final_${block}_density.lyrdb > $dir/check/density.txt
 }
 
+# FLOW_JOBS blocks at a time, all of them unless it is set
+jobs=${FLOW_JOBS:-$(echo $blocks | wc -w)}
 pids=""
+status=0
 for block in $blocks; do
+  if test $(echo $pids | wc -w) -ge $jobs; then
+    set -- $pids
+    wait $1 || status=1
+    shift
+    pids="$*"
+  fi
   block_flow $block &
   pids="$pids $!"
 done
-status=0
 for pid in $pids; do
   wait $pid || status=1
 done

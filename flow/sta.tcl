@@ -2,7 +2,7 @@
 set design $::env(STA_DESIGN)
 set work $::env(STA_WORK)
 set out $::env(STA_OUT)
-set blocks {rds_ctrl rds_encoder rds_keep}
+set blocks {rds_ctrl rds_recover rds_encoder rds_keep}
 
 proc results {block} {
   return $::work/$block/results/ihp-sg13g2/$block/base
@@ -19,7 +19,7 @@ if {$design eq "rds_top"} {
   read_verilog flow/rds_retain.v
   read_verilog flow/rds_top.v
   link_design rds_top
-  foreach block $blocks instance {logic/ctrl logic/encoder logic/keep} {
+  foreach block $blocks instance {logic/ctrl logic/recovery logic/encoder logic/keep} {
     read_spef -path $instance [results $block]/6_final.spef
   }
 } else {

@@ -6,27 +6,31 @@ LIBERTY_TYP := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LIBERTY_LEAKAGE := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
-LOGIC_BLOCKS := rds_ctrl rds_encoder rds_keep
+LOGIC_BLOCKS := rds_ctrl rds_recover rds_encoder rds_keep
 LOGIC_RTL := $(patsubst %,rtl/%.sv,$(LOGIC_BLOCKS))
 SYNTH_NETLISTS := $(patsubst %,$(BUILD)/synth/%.spice,$(LOGIC_BLOCKS))
 
 # Subcircuit port lines that spice/rds_logic.spice expects
-PORTS_rds_ctrl := clk rst_n cal_start qb3 qb4 trim_0 trim_1 trim_2 trim_3 select
+PORTS_rds_ctrl := clk rst_n cal_start sense_0 sense_1 qb3 qb4 trim_0 trim_1 trim_2 trim_3
+PORTS_rds_ctrl += bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7
+PORTS_rds_ctrl += bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok
 PORTS_rds_ctrl += core_trim_n_0 core_trim_n_1 core_trim_n_2 core_trim_n_3 ready_n bank0_load bank1_load
-PORTS_rds_ctrl += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 select_load select_data_n
-PORTS_rds_ctrl += cal_ok_set cal_ok_clear VDD VSS
-PORTS_rds_encoder := qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 ready code_n_0 code_n_1 code_n_2 droop_n over_n
-PORTS_rds_encoder += VDD VSS
+PORTS_rds_ctrl += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 bank_data_n_4 bank_data_n_5
+PORTS_rds_ctrl += bank_data_n_6 bank_data_n_7 select_load select_data_n cal_ok_set cal_ok_clear VDD VSS
+PORTS_rds_recover := clk rst_n recover ready qb3 qb4 hold VDD VSS
+PORTS_rds_encoder := qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 ready hold code_n_0 code_n_1 code_n_2 droop_n
+PORTS_rds_encoder += over_n VDD VSS
 PORTS_rds_keep := clk rst_n pdb qb_0 qb_1 qb_2 qb_3 qb_4 qb_5 qb_6 bank0_load bank1_load
-PORTS_rds_keep += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 select_load select_data_n
+PORTS_rds_keep += bank_data_n_0 bank_data_n_1 bank_data_n_2 bank_data_n_3 bank_data_n_4 bank_data_n_5
+PORTS_rds_keep += bank_data_n_6 bank_data_n_7 select_load select_data_n
 PORTS_rds_keep += cal_ok_set cal_ok_clear core_trim_n_0 core_trim_n_1 core_trim_n_2 core_trim_n_3
 PORTS_rds_keep += ready_n code_n_0 code_n_1 code_n_2 droop_n over_n
 PORTS_rds_keep += bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select awake
 PORTS_rds_keep += trim_0 trim_1 trim_2 trim_3 core_trim_0 core_trim_1 core_trim_2 core_trim_3
 PORTS_rds_keep += therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 code_0 code_1 code_2
 PORTS_rds_keep += droop over ready bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n
-PORTS_rds_keep += bank_data_0 bank_data_1 bank_data_2 bank_data_3 select_data bank_reset_n cal_ok_reset_n
-PORTS_rds_keep += VDD VSS
+PORTS_rds_keep += bank_data_0 bank_data_1 bank_data_2 bank_data_3 bank_data_4 bank_data_5 bank_data_6
+PORTS_rds_keep += bank_data_7 select_data bank_reset_n cal_ok_reset_n VDD VSS
 
 .PHONY: logic-test logic-unit synth cosim retain-liberty
 
@@ -36,7 +40,8 @@ endef
 
 # Logic bench around the core model and the reset test of the synthesised logic (tests/logic/run.sh),
 # with rds_keep on the kit's cell models and rds_retain on its behavioural model. run.sh counts a case
-# whose deposit covers another number of bits than rds_ctrl's netlist has flops and latches as a failure.
+# whose deposit covers another number of bits than the netlists of rds_ctrl and rds_recover have flops
+# and latches as a failure.
 logic-test:
 	$(call need_tool,iverilog)
 	$(call need_tool,vvp)

@@ -38,14 +38,14 @@ module rds_retain (
   input  logic       bank1_gate_n,
   input  logic       select_gate_n,
   input  logic       cal_ok_gate_n,
-  input  logic [3:0] bank_data,
+  input  logic [7:0] bank_data,
   input  logic       select_data,
   input  logic       cal_ok_data,
   input  logic       bank_reset_n,
   input  logic       select_reset_n,
   input  logic       cal_ok_reset_n,
-  output logic [3:0] bank0,
-  output logic [3:0] bank1,
+  output logic [7:0] bank0,
+  output logic [7:0] bank1,
   output logic       select,
   output logic       cal_ok
 );
@@ -59,6 +59,14 @@ module rds_retain (
                               .reset_n(bank_reset_n), .q(bank0[2]));
   rds_retain_bit bank0_3_bit (.d(bank_data[3]), .gate_n(bank0_gate_n),
                               .reset_n(bank_reset_n), .q(bank0[3]));
+  rds_retain_bit bank0_4_bit (.d(bank_data[4]), .gate_n(bank0_gate_n),
+                              .reset_n(bank_reset_n), .q(bank0[4]));
+  rds_retain_bit bank0_5_bit (.d(bank_data[5]), .gate_n(bank0_gate_n),
+                              .reset_n(bank_reset_n), .q(bank0[5]));
+  rds_retain_bit bank0_6_bit (.d(bank_data[6]), .gate_n(bank0_gate_n),
+                              .reset_n(bank_reset_n), .q(bank0[6]));
+  rds_retain_bit bank0_7_bit (.d(bank_data[7]), .gate_n(bank0_gate_n),
+                              .reset_n(bank_reset_n), .q(bank0[7]));
   rds_retain_bit bank1_0_bit (.d(bank_data[0]), .gate_n(bank1_gate_n),
                               .reset_n(bank_reset_n), .q(bank1[0]));
   rds_retain_bit bank1_1_bit (.d(bank_data[1]), .gate_n(bank1_gate_n),
@@ -67,6 +75,14 @@ module rds_retain (
                               .reset_n(bank_reset_n), .q(bank1[2]));
   rds_retain_bit bank1_3_bit (.d(bank_data[3]), .gate_n(bank1_gate_n),
                               .reset_n(bank_reset_n), .q(bank1[3]));
+  rds_retain_bit bank1_4_bit (.d(bank_data[4]), .gate_n(bank1_gate_n),
+                              .reset_n(bank_reset_n), .q(bank1[4]));
+  rds_retain_bit bank1_5_bit (.d(bank_data[5]), .gate_n(bank1_gate_n),
+                              .reset_n(bank_reset_n), .q(bank1[5]));
+  rds_retain_bit bank1_6_bit (.d(bank_data[6]), .gate_n(bank1_gate_n),
+                              .reset_n(bank_reset_n), .q(bank1[6]));
+  rds_retain_bit bank1_7_bit (.d(bank_data[7]), .gate_n(bank1_gate_n),
+                              .reset_n(bank_reset_n), .q(bank1[7]));
   rds_retain_bit select_bit (.d(select_data), .gate_n(select_gate_n),
                              .reset_n(select_reset_n), .q(select));
   rds_retain_bit cal_ok_bit (.d(cal_ok_data), .gate_n(cal_ok_gate_n),

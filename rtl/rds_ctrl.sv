@@ -1,23 +1,29 @@
-// Wake-up and trim calibration controller of the rebound droop sensor, in the switched domain.
-// Its only reset is rds_keep's power-up synchroniser. After the release it counts 160 clocks for the
-// taps to settle, raises ready and stops its own clock. A rising cal_start sweeps the trim from 0 to 15
-// twice, checks the midpoint of the valid window and writes it into the idle bank of rds_retain, then
-// switches the bank select and sets cal_ok, one clock apart, with strobes that come straight from flops.
+// Wake-up and trim calibration controller of the rebound droop sensor, in the switched domain, reset
+// only by rds_keep's power-up synchroniser. After the release it counts 160 clocks for the taps to
+// settle, raises ready and stops its own clock. A rising cal_start sweeps the trim from 0 to 15 twice,
+// checks the midpoint of the valid window and writes it with the window's edge distances into the idle
+// bank of rds_retain, then switches the bank select and sets cal_ok, one clock apart, with strobes that
+// come straight from flops. While ready and cal_ok are high, sense 01 and 10 move the core's trim to a
+// fine code next to the low or the high edge of the kept window.
 `timescale 1ns / 1ps
 
 module rds_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cal_start,
+  input  logic [1:0] sense,
   input  logic       qb3,
   input  logic       qb4,
   input  logic [3:0] trim,
+  input  logic [7:0] bank0,
+  input  logic [7:0] bank1,
   input  logic       select,
+  input  logic       cal_ok,
   output logic [3:0] core_trim_n,
   output logic       ready_n,
   output logic       bank0_load,
   output logic       bank1_load,
-  output logic [3:0] bank_data_n,
+  output logic [7:0] bank_data_n,
   output logic       select_load,
   output logic       select_data_n,
   output logic       cal_ok_set,
@@ -35,6 +41,10 @@ module rds_ctrl (
   localparam logic [3:0] FINISH  = 4'b1010;
 
   localparam logic [3:0] WAKE_DWELLS = 4'd10;  // 10 x 16 = 160 clocks
+
+  // j of the fine codes lo + j and hi - j. j = 1 gives a fine trip of about 20 to 46 mV, j = 2 about
+  // 40 to 66 mV (architecture.md, Trip select).
+  localparam logic [3:0] FINE_STEP = 4'd1;
 
   logic       gclk;
   logic       gate_enable;
@@ -59,6 +69,18 @@ module rds_ctrl (
   logic       loading;
   logic       edge_code;
   logic       in_window;
+  logic [1:0] below_stored;
+  logic [1:0] above_stored;
+  logic [7:0] kept_word;
+  logic [3:0] kept_midpoint;
+  logic [3:0] kept_below;
+  logic [3:0] kept_above;
+  logic [5:0] low_sum;
+  logic [5:0] high_sum;
+  logic [3:0] fine_low;
+  logic [3:0] fine_high;
+  logic       fine;
+  logic [3:0] applied;
 
   // Clock gate
   // The latch is open while clk is low, so the enable can only change with clk low and gclk
@@ -213,10 +235,47 @@ module rds_ctrl (
       end
     end
 
-  // Bank bit 3 is kept inverted, so that the latches' reset gives code 8. Every data line is
-  // inverted again by its NOR2 clamp in rds_keep.
-  assign bank_data_n = {code[3], ~code[2:0]};
-  assign core_trim_n = ~(sweeping ? code : trim);
+  // Edge distances m - lo and hi - m of the window, stored as 0 to 3 for 2 to 5
+  function automatic logic [1:0] distance(input logic [3:0] value);
+    if (value < 4'd2)
+      return 2'd0;
+    if (value > 4'd5)
+      return 2'd3;
+    return 2'(value - 4'd2);
+  endfunction
+
+  assign below_stored = distance(code - low);
+  assign above_stored = distance(high - code);
+
+  // Bank bit 3 and the low bit of each distance are kept inverted, so that the latches' reset gives
+  // code 8 and distances of 3. Every data line is inverted again by its NOR2 clamp in rds_keep.
+  assign bank_data_n = {~above_stored[1], above_stored[0], ~below_stored[1], below_stored[0], code[3],
+                        ~code[2:0]};
+
+  // Trip select
+  assign kept_word     = select ? bank1 : bank0;
+  assign kept_midpoint = {~kept_word[3], kept_word[2:0]};
+  assign kept_below    = {2'b00, kept_word[5], ~kept_word[4]} + 4'd2;
+  assign kept_above    = {2'b00, kept_word[7], ~kept_word[6]} + 4'd2;
+  assign low_sum       = 6'(kept_midpoint) + 6'(FINE_STEP) - 6'(kept_below);
+  assign high_sum      = 6'(kept_midpoint) + 6'(kept_above) - 6'(FINE_STEP);
+  assign fine_low      = low_sum[5] ? 4'd0 : low_sum[4] ? 4'd15 : low_sum[3:0];
+  assign fine_high     = high_sum[5] ? 4'd0 : high_sum[4] ? 4'd15 : high_sum[3:0];
+
+  // Without cal_ok the banks hold no edges that we can trust, so the centred code stays
+  assign fine = ready & cal_ok & ~sweeping;
+
+  always_comb
+    if (sweeping)
+      applied = code;
+    else if (fine && sense == 2'b01)
+      applied = fine_low;
+    else if (fine && sense == 2'b10)
+      applied = fine_high;
+    else
+      applied = trim;
+
+  assign core_trim_n = ~applied;
   assign ready_n     = ~ready;
 
 endmodule

@@ -5,6 +5,7 @@
 module rds_encoder (
   input  logic [6:0] qb,
   input  logic       ready,
+  input  logic       hold,
   output logic [2:0] code_n,
   output logic       droop_n,
   output logic       over_n
@@ -23,7 +24,7 @@ module rds_encoder (
   end
 
   assign code_n  = ~code;
-  assign droop_n = ~(therm[3] & ready);
+  assign droop_n = ~((therm[3] | hold) & ready);
   assign over_n  = ~(~therm[4] & ready);
 
 endmodule

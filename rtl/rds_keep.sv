@@ -12,7 +12,7 @@ module rds_keep (
   input  logic [6:0] qb,
   input  logic       bank0_load,
   input  logic       bank1_load,
-  input  logic [3:0] bank_data_n,
+  input  logic [7:0] bank_data_n,
   input  logic       select_load,
   input  logic       select_data_n,
   input  logic       cal_ok_set,
@@ -37,7 +37,7 @@ module rds_keep (
   output logic       bank1_gate_n,
   output logic       select_gate_n,
   output logic       cal_ok_gate_n,
-  output logic [3:0] bank_data,
+  output logic [7:0] bank_data,
   output logic       select_data,
   output logic       bank_reset_n,
   output logic       cal_ok_reset_n
@@ -47,6 +47,7 @@ module rds_keep (
   logic [1:0] sync;
   logic       asleep;
   logic       asleep_data;
+  logic       asleep_distance;
   logic       asleep_therm;
   logic       asleep_pins;
   logic       cal_ok_clear_n;
@@ -63,10 +64,11 @@ module rds_keep (
 
   assign awake = sync[1];
 
-  // The kit's Liberty allows a fanout of 8, so asleep reaches its 22 clamps through three buffers
-  // and rst_n reaches the eight bank bits of rds_retain through one
+  // The kit's Liberty allows a fanout of 8, so asleep reaches its 26 clamps through four buffers
+  // and rst_n reaches the bank bits of rds_retain through one
   (* keep *) sg13g2_inv_1 asleep_driver (.Y(asleep), .A(awake));
   (* keep *) sg13g2_buf_1 asleep_data_buffer (.X(asleep_data), .A(asleep));
+  (* keep *) sg13g2_buf_1 asleep_distance_buffer (.X(asleep_distance), .A(asleep));
   (* keep *) sg13g2_buf_1 asleep_therm_buffer (.X(asleep_therm), .A(asleep));
   (* keep *) sg13g2_buf_1 asleep_pins_buffer (.X(asleep_pins), .A(asleep));
   (* keep *) sg13g2_buf_1 bank_reset_buffer (.X(bank_reset_n), .A(rst_n));
@@ -83,6 +85,10 @@ module rds_keep (
   // Data clamps, low while asleep
   for (genvar i = 0; i < 4; i++) begin : data_clamp
     (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep_data));
+  end
+
+  for (genvar i = 4; i < 8; i++) begin : distance_clamp
+    (* keep *) sg13g2_nor2_1 clamp (.Y(bank_data[i]), .A(bank_data_n[i]), .B(asleep_distance));
   end
 
   (* keep *) sg13g2_nor2_1 select_data_clamp (.Y(select_data), .A(select_data_n), .B(asleep_data));

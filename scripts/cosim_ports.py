@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""A d_cosim wrapper's port lists against the ports of the module that it runs, and its bridges' pairs."""
+"""A d_cosim wrapper's port lists against the ports of the module that it runs, its bridges' pairs, and the
+kit buffer of every port."""
 import argparse
 import re
 import sys
@@ -64,6 +65,41 @@ def wrapper_ports(spice, instance):
     return names
 
 
+def kit_buffers(spice):
+    """Nodes of each kit buffer instance, continuation lines joined."""
+    found = []
+    lines = Path(spice).read_text().splitlines()
+    for index, line in enumerate(lines):
+        if not line.startswith("X"):
+            continue
+        text = line
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            text += " " + following[1:]
+        words = text.split()
+        if words[-1].startswith("sg13g2_buf_") and len(words) == 6:
+            found.append(tuple(words[1:3]))
+    return found
+
+
+def unbuffered(spice, inputs, outputs):
+    """Ports without a kit buffer between the analog net and their bridge, as X and A of sg13g2_buf."""
+    buffers = set(kit_buffers(spice))
+    missing = [name for name in inputs if (f"{name}_buf", name) not in buffers]
+    missing += [name for name in outputs if (name, f"{name}_bridge") not in buffers]
+    return missing
+
+
+def unbridged(spice, instance, inputs, outputs):
+    """Ports of the d_cosim instance that no bridge instance carries."""
+    carried = set()
+    for name, lists in instances(spice).items():
+        if name != instance and len(lists) == 2:
+            carried.update(stem(n) for part in lists for n in part if n.startswith("d_"))
+    return [name for name in inputs + outputs if name not in carried]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vvp", required=True)
@@ -81,6 +117,12 @@ def main():
         if len(lists) != 2 or [stem(n) for n in lists[0]] != [stem(n) for n in lists[1]]:
             print(f"{arguments.wrapper}: {name} joins nets of different names", file=sys.stderr)
             status = 1
+    for name in unbridged(arguments.wrapper, arguments.instance, *found):
+        print(f"{arguments.wrapper}: {name} has no bridge", file=sys.stderr)
+        status = 1
+    for name in unbuffered(arguments.wrapper, *found):
+        print(f"{arguments.wrapper}: {name} has no kit buffer", file=sys.stderr)
+        status = 1
     for kind, want, have in zip(("inputs", "outputs"), expected, found):
         if want != have:
             print(f"{arguments.wrapper}: {arguments.instance} {kind} differ from {arguments.module}'s ports",

@@ -38,6 +38,10 @@ def test_wrapper_in_module_order_passes(vvp):
     ("[trim1_bridge trim0_bridge ready_bridge]", "[trim0_bridge trim1_bridge ready_bridge]",
      "Abridge_out joins nets of different names"),
     ("[clk_buf qb2_buf", "[clk_buf qb1_buf", "Abridge_in joins nets of different names"),
+    ("Xin_qb1 qb1_buf qb1 vdd vss sg13g2_buf_1\n", "", "qb1 has no kit buffer"),
+    ("Xout_ready ready ready_bridge", "Xout_ready ready ready_buf", "ready has no kit buffer"),
+    ("Abridge_out [d_trim1 d_trim0 d_ready]\n+ [trim1_bridge trim0_bridge ready_bridge]",
+     "Abridge_out [d_trim1 d_trim0]\n+ [trim1_bridge trim0_bridge]", "ready has no bridge"),
 ])
 def test_slip_in_the_wrapper_fails(vvp, tmp_path, old, new, message):
     text = (CASES / "case.spice").read_text()

@@ -1,5 +1,5 @@
-// Logic bench of the macro: rds_ctrl, rds_keep on the kit's cell models, rds_encoder and the model of
-// rds_retain around the real-number model of the core, with a model of the switched supply
+// Logic bench of the macro: rds_ctrl, rds_recover, rds_keep on the kit's cell models, rds_encoder and
+// the model of rds_retain around the real-number model of the core, with a model of the switched supply
 `timescale 1ns / 1ps
 
 module rds_logic_tb;
@@ -28,6 +28,8 @@ module rds_logic_tb;
   logic       rst_n = 1'bx;
   logic       pd = 1'bx;
   logic       cal_start = 1'bx;
+  logic [1:0] sense = 2'b00;
+  logic       recover = 1'b0;
   logic [6:0] therm;
   logic [2:0] code;
   logic       droop;
@@ -82,7 +84,7 @@ module rds_logic_tb;
   logic       ready_n;
   logic       bank0_load;
   logic       bank1_load;
-  logic [3:0] bank_data_n;
+  logic [7:0] bank_data_n;
   logic       select_load;
   logic       select_data_n;
   logic       cal_ok_set;
@@ -90,11 +92,12 @@ module rds_logic_tb;
   logic [2:0] code_n;
   logic       droop_n;
   logic       over_n;
+  logic       hold;
   logic [3:0] core_trim_n_seen;
   logic       ready_n_seen;
   logic       bank0_load_seen;
   logic       bank1_load_seen;
-  logic [3:0] bank_data_n_seen;
+  logic [7:0] bank_data_n_seen;
   logic       select_load_seen;
   logic       select_data_n_seen;
   logic       cal_ok_set_seen;
@@ -118,14 +121,14 @@ module rds_logic_tb;
 
   logic [6:0] qb;
   logic [3:0] core_trim;
-  logic [3:0] bank0;
-  logic [3:0] bank1;
+  logic [7:0] bank0;
+  logic [7:0] bank1;
   logic       select;
   logic       bank0_gate_n;
   logic       bank1_gate_n;
   logic       select_gate_n;
   logic       cal_ok_gate_n;
-  logic [3:0] bank_data;
+  logic [7:0] bank_data;
   logic       select_data;
   logic       bank_reset_n;
   logic       cal_ok_reset_n;
@@ -134,10 +137,14 @@ module rds_logic_tb;
     .clk           (clk_int),
     .rst_n         (ctrl_rst_n),
     .cal_start     (cal_start),
+    .sense         (sense),
     .qb3           (qb[3]),
     .qb4           (qb[4]),
     .trim          (trim),
+    .bank0         (bank0),
+    .bank1         (bank1),
     .select        (select),
+    .cal_ok        (cal_ok),
     .core_trim_n   (core_trim_n),
     .ready_n       (ready_n),
     .bank0_load    (bank0_load),
@@ -149,9 +156,20 @@ module rds_logic_tb;
     .cal_ok_clear  (cal_ok_clear)
   );
 
+  rds_recover recovery (
+    .clk     (clk_int),
+    .rst_n   (ctrl_rst_n),
+    .recover (recover),
+    .ready   (ready),
+    .qb3     (qb[3]),
+    .qb4     (qb[4]),
+    .hold    (hold)
+  );
+
   rds_encoder encoder (
     .qb      (qb),
     .ready   (ready),
+    .hold    (hold),
     .code_n  (code_n),
     .droop_n (droop_n),
     .over_n  (over_n)
@@ -174,8 +192,8 @@ module rds_logic_tb;
     .code_n        (code_n_seen),
     .droop_n       (droop_n_seen),
     .over_n        (over_n_seen),
-    .bank0         (bank0),
-    .bank1         (bank1),
+    .bank0         (bank0[3:0]),
+    .bank1         (bank1[3:0]),
     .select        (select),
     .awake         (awake),
     .trim          (trim),
@@ -235,7 +253,13 @@ module rds_logic_tb;
     tap8_high <= #100 int'(core_trim) <= high_edge;
   end
 
-  assign qb = !window_core ? model_qb
+  // Taps 7 and 8 from the bench, for droops and overshoots placed against the clock
+  bit   direct_core = 1'b0;
+  logic qb3_direct = 1'b1;
+  logic qb4_direct = 1'b0;
+
+  assign qb = direct_core ? ((pd !== 1'b0) ? 7'h7f : {model_qb[6:5], qb4_direct, qb3_direct, model_qb[2:0]})
+            : !window_core ? model_qb
             : (pd !== 1'b0) ? 7'h7f : {model_qb[6:5], ~tap8_high, ~tap7_high, model_qb[2:0]};
 
   // Model parameters from the plusargs
@@ -375,6 +399,14 @@ module rds_logic_tb;
     deposited += $bits(target); \
   end
 
+  // caught and released get no clock while their reset is low, so Icarus would keep a deposit there
+  // that the kit flop's low reset clears at once
+`define DEPOSIT_CLEARED(target, clear_n, unknown) \
+  begin \
+    target = (clear_n === 1'b0) ? '0 : (unknown) ? 'x : $urandom; \
+    deposited += $bits(target); \
+  end
+
   task automatic scramble(input bit unknown);
     deposited = 0;
     `DEPOSIT(ctrl.gate_latched, unknown)
@@ -395,6 +427,12 @@ module rds_logic_tb;
     `DEPOSIT(ctrl.select_load, unknown)
     `DEPOSIT(ctrl.select_data_n, unknown)
     `DEPOSIT(ctrl.cal_ok_set, unknown)
+    `DEPOSIT(recovery.gate_latched, unknown)
+    `DEPOSIT(recovery.seen, unknown)
+    `DEPOSIT(recovery.counting, unknown)
+    `DEPOSIT(recovery.count, unknown)
+    `DEPOSIT_CLEARED(recovery.caught, recovery.catch_clear_n, unknown)
+    `DEPOSIT_CLEARED(recovery.released, recovery.release_clear_n, unknown)
   endtask
 
   always @(negedge powered)
@@ -527,17 +565,136 @@ module rds_logic_tb;
     check(bank0_gate_n === 1'b1 && bank1_gate_n === 1'b1 && select_gate_n === 1'b1 &&
           cal_ok_gate_n === 1'b1 && cal_ok_reset_n === rst_n && bank_reset_n === rst_n,
           {what, ": strobe clamps hold in power-down"});
-    check(bank_data === 4'd0 && select_data === 1'b0 && core_trim === 4'd0,
+    check(bank_data === 8'd0 && select_data === 1'b0 && core_trim === 4'd0,
           {what, ": data and core trim clamps low in power-down"});
   endtask
 
   // Everything that rds_retain holds
-  function automatic logic [9:0] kept_state();
+  function automatic logic [17:0] kept_state();
     return {retain.bank0, retain.bank1, retain.select, retain.cal_ok};
   endfunction
 
+  // Kept words: the midpoint with bit 3 inverted, then m - lo - 2 and hi - m - 2 with their low bits
+  // inverted, each distance saturated into 2..5
+  localparam int FINE_STEP = 1;
+
+  function automatic logic [3:0] midpoint(input logic [7:0] word);
+    return {~word[3], word[2:0]};
+  endfunction
+
+  function automatic int kept_distance(input logic [1:0] stored);
+    return int'({stored[1], ~stored[0]}) + 2;
+  endfunction
+
+  function automatic logic [1:0] stored_distance(input int distance);
+    logic [1:0] value;
+    value = 2'((distance < 2 ? 2 : distance > 5 ? 5 : distance) - 2);
+    return {value[1], ~value[0]};
+  endfunction
+
+  function automatic logic [7:0] window_word(input int low, input int high);
+    logic [3:0] middle;
+    middle = 4'((low + high) / 2);
+    return {stored_distance(high - int'(middle)), stored_distance(int'(middle) - low), ~middle[3],
+            middle[2:0]};
+  endfunction
+
+  function automatic logic [7:0] selected_word();
+    return select ? bank1 : bank0;
+  endfunction
+
+  // Core trim that a sense gives on a kept word, with cal_ok and ready high
+  function automatic logic [3:0] sensed_trim(input logic [7:0] word, input logic [1:0] mode);
+    int applied;
+    applied = int'(midpoint(word));
+    if (mode == 2'b01)
+      applied = applied - kept_distance(word[5:4]) + FINE_STEP;
+    if (mode == 2'b10)
+      applied = applied + kept_distance(word[7:6]) - FINE_STEP;
+    return 4'(applied < 0 ? 0 : applied > 15 ? 15 : applied);
+  endfunction
+
+  // A word in the bank in use, as only a deposit into rds_retain's model can give
+  task automatic deposit_word(input logic [7:0] word);
+    if (select === 1'b1) begin
+      retain.bank1_0_bit.stored = word[0];
+      retain.bank1_1_bit.stored = word[1];
+      retain.bank1_2_bit.stored = word[2];
+      retain.bank1_3_bit.stored = word[3];
+      retain.bank1_4_bit.stored = word[4];
+      retain.bank1_5_bit.stored = word[5];
+      retain.bank1_6_bit.stored = word[6];
+      retain.bank1_7_bit.stored = word[7];
+    end else begin
+      retain.bank0_0_bit.stored = word[0];
+      retain.bank0_1_bit.stored = word[1];
+      retain.bank0_2_bit.stored = word[2];
+      retain.bank0_3_bit.stored = word[3];
+      retain.bank0_4_bit.stored = word[4];
+      retain.bank0_5_bit.stored = word[5];
+      retain.bank0_6_bit.stored = word[6];
+      retain.bank0_7_bit.stored = word[7];
+    end
+  endtask
+
+  // Droops and overshoots on taps 7 and 8 from the bench
+  real  tap7_width;
+  real  tap8_width;
+  event tap7_pulse;
+  event tap8_pulse;
+
+  always @(tap7_pulse) begin
+    qb3_direct = 1'b0;
+    #(tap7_width) qb3_direct = 1'b1;
+  end
+
+  always @(tap8_pulse) begin
+    qb4_direct = 1'b1;
+    #(tap8_width) qb4_direct = 1'b0;
+  end
+
+  task automatic droop_pulse(input real width);
+    tap7_width = width;
+    ->tap7_pulse;
+    #0;
+  endtask
+
+  task automatic over_pulse(input real width);
+    tap8_width = width;
+    ->tap8_pulse;
+    #0;
+  endtask
+
+  // Clocks of rds_ctrl's clock from now until the droop pin is low 2 ns after one, up to a limit
+  task automatic release_clocks(input int limit, output int taken);
+    taken = 0;
+    do begin
+      @(posedge clk_int);
+      taken++;
+      #2;
+    end while (droop === 1'b1 && taken < limit);
+  endtask
+
+  // Edges of rds_recover's own clock over a number of clocks of rds_ctrl's
+  int recovery_edges = 0;
+
+  always @(posedge recovery.gclk)
+    recovery_edges++;
+
+  task automatic recover_edges(input int count, output int edges);
+    int start;
+    start = recovery_edges;
+    clocks(count);
+    edges = recovery_edges - start;
+  endtask
+
   task automatic fresh_start();
     int taken;
+    sense = 2'b00;
+    recover = 1'b0;
+    direct_core = 1'b0;
+    qb3_direct = 1'b1;
+    qb4_direct = 1'b0;
     reset_chip();
     wait_ready(WAKE_CLOCKS + 10, taken);
     restore_model();
@@ -686,8 +843,9 @@ module rds_logic_tb;
     wait_state(LOAD, CALIBRATION_LIMIT);
     #1;
     check(trim === 4'd9 && cal_ok === 1'b0, "pins keep the old trim while the idle bank loads");
-    check((select ? bank0 : bank1) === 4'd0,
+    check(midpoint(select ? bank0 : bank1) === 4'd8,
           "idle bank holds code 8 (stored 0000) while loading");
+    check((select ? bank0 : bank1) === window_word(4, 12), "idle bank holds the edge distances of 4..12");
     @(posedge clk_int);
     #1;
     check(trim === 4'd8 && cal_ok === 1'b0, "trim switches one clock after the load, cal_ok low");
@@ -937,7 +1095,7 @@ module rds_logic_tb;
     int taken;
     fresh_start();
     for (int run = 0; run < 24; run++) begin
-      logic [9:0] kept;
+      logic [17:0] kept;
       logic [3:0] kept_trim;
       if (run == 0) begin
         set_window(2, 9);
@@ -956,6 +1114,7 @@ module rds_logic_tb;
       end
       kept = kept_state();
       kept_trim = trim;
+      recover = run % 2;
       @(posedge clk_pin);
       #2 pd = 1'b1;
       repeat (5) @(posedge clk_pin);
@@ -970,9 +1129,14 @@ module rds_logic_tb;
       check(taken == WAKE_CLOCKS, $sformatf("deposit %0d: ready after %0d clocks", run, taken));
       check(kept_state() === kept, $sformatf("deposit %0d: banks, select and cal_ok kept", run));
       check(code === 3'd3 && droop === 1'b0 && over === 1'b0, $sformatf("deposit %0d: rest code", run));
-      clocks(2 * DWELL);
+      fork
+        clocks(2 * DWELL);
+        @(posedge droop) check(1'b0, $sformatf("deposit %0d: no droop after the wake", run));
+      join_any
+      disable fork;
       check(ready === 1'b1 && kept_state() === kept, $sformatf("deposit %0d: stays idle", run));
     end
+    recover = 1'b0;
     set_window(3, 12);
     calibrate(taken);
     check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, "calibration after the deposits");
@@ -1074,6 +1238,8 @@ module rds_logic_tb;
         int taken;
         logic [3:0] old_trim;
         logic [3:0] new_trim;
+        logic [7:0] old_word;
+        logic [7:0] new_word;
         string what;
         fresh_start();
         // synchroniser first, clock first, together
@@ -1090,6 +1256,9 @@ module rds_logic_tb;
         set_window(2, 3);
         old_trim = 4'd8;
         new_trim = 4'd2;
+        old_word = selected_word();
+        new_word = window_word(2, 3);
+        check(old_word === 8'h00, {what, ": reset word in use"});
         start_calibration();
         // the last clock of the check dwell, or the loading states
         if (target == CHECK)
@@ -1103,6 +1272,9 @@ module rds_logic_tb;
         check(trim === old_trim || trim === new_trim, {what, ": trim is old or new"});
         if (cal_ok === 1'b1)
           check(trim === new_trim, {what, ": cal_ok only with the new trim"});
+        check(selected_word() === old_word || selected_word() === new_word,
+              {what, ": word in use is the old or the new set"});
+        check(midpoint(selected_word()) === trim, {what, ": word in use gives the trim"});
         repeat (10) @(posedge clk_pin);
         check_pd_pins(trim, cal_ok, what);
         #3 pd = 1'b0;
@@ -1110,7 +1282,10 @@ module rds_logic_tb;
         check(taken == WAKE_CLOCKS, {what, ": wake count"});
         check(trim === old_trim || trim === new_trim, {what, ": trim old or new after the wake"});
         if (cal_ok === 1'b1)
-          check(trim === new_trim, {what, ": cal_ok after the wake only with the new trim"});
+          check(trim === new_trim && selected_word() === new_word,
+                {what, ": cal_ok after the wake only with the new trim and distances"});
+        check(selected_word() === old_word || selected_word() === new_word,
+              {what, ": word in use after the wake is the old or the new set"});
         if (target == RESWEEP || target == CHECK)
           check(trim === old_trim && cal_ok === 1'b0, {what, ": old trim kept"});
         if (target == FINISH)
@@ -1134,10 +1309,14 @@ module rds_logic_tb;
       logic [3:0] old_trim;
       logic [3:0] new_trim;
       logic [3:0] next_trim;
+      logic [7:0] old_word;
+      logic [7:0] new_word;
       logic calibrating;
       string what;
       old_trim = trim;
       new_trim = 4'd7;
+      old_word = selected_word();
+      new_word = window_word(3, 12);
       next_trim = old_trim === 4'd5 ? 4'd9 : 4'd5;
       check(cal_ok === 1'b1 && (old_trim === 4'd5 || old_trim === 4'd9),
             $sformatf("pd at phase %0d: starts from trim 5 or 9 with cal_ok", phase));
@@ -1147,6 +1326,7 @@ module rds_logic_tb;
         // a failing window, for the fail dwell
         set_window(0, 6);
         new_trim = old_trim;
+        new_word = old_word;
       end
       if (!calibrating) begin
         @(posedge clk_pin);
@@ -1183,6 +1363,11 @@ module rds_logic_tb;
       wait_ready(WAKE_CLOCKS + 10, taken);
       check(taken == WAKE_CLOCKS, $sformatf("%s: ready after %0d clocks", what, taken));
       check(code === 3'd3, {what, ": rest code at ready"});
+      check(selected_word() === old_word || selected_word() === new_word,
+            {what, ": word in use is the old or the new set"});
+      check(midpoint(selected_word()) === trim, {what, ": word in use gives the trim"});
+      if (selected_word() === new_word && old_word !== new_word)
+        check(trim === new_trim, {what, ": the new distances only with the new trim"});
       if (!calibrating)
         check(trim === old_trim && cal_ok === 1'b1, {what, ": trim and cal_ok kept"});
       else if (phase < 13 || phase == 16)
@@ -1256,7 +1441,457 @@ module rds_logic_tb;
     end
   endtask
 
-  localparam int CASES = 25;
+  // Sense at rest: the core trim, the pins and the flags over a few microseconds
+  task automatic check_sense(input logic [7:0] word, input logic [3:0] kept, input logic fine,
+                             input string what);
+    for (int mode = 0; mode < 4; mode++) begin
+      logic [3:0] expected;
+      sense = 2'(mode);
+      expected = fine ? sensed_trim(word, 2'(mode)) : kept;
+      #1;
+      check(core_trim === expected && trim === kept,
+            $sformatf("%s, sense %b: core trim %0d, pins %0d (core %0d pins %0d)", what, sense, expected,
+                      kept, core_trim, trim));
+    end
+    sense = 2'b00;
+    #1;
+  endtask
+
+  // Case: fine codes of calibrated windows, at rest and next to codes 0 and 15, every kept word
+  // with its clamps, and no fine code without cal_ok
+  task automatic case_sense_codes();
+    int taken;
+    int windows[7][2] = '{'{3, 12}, '{1, 6}, '{9, 14}, '{4, 9}, '{2, 13}, '{1, 14}, '{6, 12}};
+    logic [7:0] word;
+    fresh_start();
+    check(cal_ok === 1'b0 && selected_word() === 8'h00, "reset word 8 with distances of 3");
+    check_sense(8'h00, 4'd8, 1'b0, "no calibration yet");
+    for (int w = 0; w < 7; w++) begin
+      int low;
+      int high;
+      string what;
+      low = windows[w][0];
+      high = windows[w][1];
+      what = $sformatf("window %0d..%0d", low, high);
+      // At 50 MHz code 0 may still read valid after the 15 to 0 jump (jump_residual)
+      if (low == 1)
+        period = PERIOD_19MHZ;
+      set_window(low, high);
+      calibrate_model(what);
+      period = PERIOD_50MHZ;
+      check(selected_word() === window_word(low, high), {what, ": midpoint and distances kept"});
+      check_sense(window_word(low, high), 4'((low + high) / 2), 1'b1, what);
+      // Inside the stored range the fine codes are the window's own edges moved in by j
+      if ((low + high) / 2 - low <= 5 && high - (low + high) / 2 <= 5) begin
+        check(sensed_trim(selected_word(), 2'b01) == 4'(low + FINE_STEP), {what, ": lo + j"});
+        check(sensed_trim(selected_word(), 2'b10) == 4'(high - FINE_STEP), {what, ": hi - j"});
+      end
+      // The model's flags stay low while sense moves the trim at rest
+      fork
+        begin
+          sense = 2'b01;
+          #2000;
+          sense = 2'b10;
+          #2000;
+          sense = 2'b11;
+          #2000;
+          sense = 2'b00;
+          #2000;
+        end
+        begin
+          @(posedge droop or posedge over);
+          check(1'b0, {what, ": no flag when sense changes at rest"});
+        end
+      join_any
+      disable fork;
+    end
+    // Every word the bank in use can hold, as the model of rds_retain gives it
+    for (int value = 0; value < 256; value++) begin
+      word = 8'(value);
+      deposit_word(word);
+      check_sense(word, midpoint(word), 1'b1, $sformatf("kept word %b", word));
+    end
+    deposit_word({2'b11, 2'b11, 4'b1001});
+    sense = 2'b01;
+    #1;
+    check(core_trim === 4'd0, "midpoint 1 and m - lo of 5 clamp to code 0");
+    deposit_word({2'b11, 2'b11, 4'b0111});
+    sense = 2'b10;
+    #1;
+    check(core_trim === 4'd15, "midpoint 15 and hi - m of 5 clamp to code 15");
+    sense = 2'b00;
+    set_window(3, 10);
+    calibrate_model("window 3..10 after the deposits");
+    // A failed calibration leaves cal_ok low, so no edges are trusted
+    set_window(0, 6);
+    expect_failed_window(4'd6, "window reaching code 0");
+    check_sense(selected_word(), 4'd6, 1'b0, "failed calibration");
+    // A calibration request clears cal_ok at once, before ready falls
+    set_window(3, 10);
+    calibrate_model("window 3..10 again");
+    sense = 2'b01;
+    #1;
+    check(core_trim === 4'd4, "window 3..10, sense 01 gives 4");
+    start_calibration();
+    clocks(3);
+    check(cal_ok === 1'b0 && ready === 1'b0, "cal_start clears cal_ok and ready");
+    wait_ready(CALIBRATION_LIMIT, taken);
+    check(cal_ok === 1'b1 && core_trim === 4'd4 && trim === 4'd6,
+          "window 3..10 with sense 01 held through its calibration");
+    sense = 2'b00;
+  endtask
+
+  // Case: the distances go with their bank, sense during calibration, and pd and ready around sense
+  task automatic case_sense_banks();
+    int taken;
+    logic [7:0] first;
+    logic [7:0] second;
+    fresh_start();
+    set_window(3, 12);
+    calibrate_model("window 3..12");
+    first = window_word(3, 12);
+    check(select === 1'b1 && bank1 === first && bank0 === 8'h00, "window 3..12 written into bank 1");
+    check_sense(first, 4'd7, 1'b1, "window 3..12 in bank 1");
+    // A calibration with sense changing all the time sweeps and checks the codes as without it
+    set_window(5, 10);
+    fork
+      calibrate(taken);
+      forever begin
+        #($urandom_range(400) + 1);
+        sense = 2'($urandom);
+      end
+      forever begin
+        @(posedge clk_int);
+        #1;
+        if (ctrl.sweeping)
+          check(core_trim === ctrl.code, "sweep code on the core whatever sense says");
+        if (ready !== 1'b1 && !ctrl.sweeping)
+          check(core_trim === trim, "kept trim on the core while ready is low");
+      end
+    join_any
+    disable fork;
+    sense = 2'b00;
+    second = window_word(5, 10);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, "window 5..10 through a changing sense");
+    check(select === 1'b0 && bank0 === second && bank1 === first, "window 5..10 written into bank 0");
+    check_sense(second, 4'd7, 1'b1, "window 5..10 in bank 0");
+    // Both banks hold the same midpoint, so only the distances tell the bank in use
+    check(sensed_trim(second, 2'b01) === 4'd6 && sensed_trim(first, 2'b01) === 4'd4,
+          "the banks' fine codes differ");
+    // pd keeps both words and the select, and sense applies again after the wake
+    sense = 2'b10;
+    #1;
+    check(core_trim === 4'd9, "window 5..10, sense 10 gives 9");
+    power_down(20);
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    #1;
+    check(bank0 === second && bank1 === first && select === 1'b0, "words and select kept through pd");
+    check(core_trim === 4'd9, "sense 10 after the wake gives 9");
+    // During the wake count ready is low, and the kept midpoint is on the core
+    power_down(20);
+    clocks(40);
+    check(ready === 1'b0 && core_trim === 4'd7, "kept trim on the core during the wake count");
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    sense = 2'b00;
+    // The next calibration writes bank 1 again, and bank 0 keeps its word
+    set_window(2, 11);
+    calibrate_model("window 2..11");
+    check(select === 1'b1 && bank1 === window_word(2, 11) && bank0 === second,
+          "window 2..11 written into bank 1, bank 0 kept");
+    check_sense(window_word(2, 11), 4'd6, 1'b1, "window 2..11 in bank 1");
+    // A window of one code keeps distances of 2, so the fine codes step past its edges
+    set_window(9, 9);
+    calibrate_model("window 9..9");
+    check(selected_word() === window_word(9, 9), "window 9..9 kept with distances of 2");
+    check_sense(window_word(9, 9), 4'd9, 1'b1, "window 9..9");
+  endtask
+
+  // Overshoot recovery on taps 7 and 8 from the bench, after a calibration so that sense applies
+  task automatic recover_start();
+    int taken;
+    fresh_start();
+    set_window(3, 12);
+    calibrate_model("window 3..12");
+    direct_core = 1'b1;
+    recover = 1'b1;
+    clocks(20);
+  endtask
+
+  // A droop of width ns 5 ns after a clock edge, and the clocks until droop falls
+  task automatic held_droop(input real width, output int taken);
+    @(posedge clk_int);
+    #5;
+    droop_pulse(width);
+    #0.1;
+    check(droop === 1'b1, $sformatf("droop rises with a %0.1f ns droop", width));
+    release_clocks(400, taken);
+  endtask
+
+  realtime droop_fell = -1.0;
+  realtime over_rose = -1.0;
+
+  always @(negedge droop)
+    droop_fell = $realtime;
+
+  always @(posedge over)
+    over_rose = $realtime;
+
+  // Case: the full count, its restart, short droops, and a droop on the hold's last clock
+  task automatic case_recover_count();
+    int taken;
+    int edges;
+    realtime rise;
+    recover_start();
+    recover_edges(200, edges);
+    check(edges == 0, $sformatf("recovery clock stopped while idle (%0d edges)", edges));
+    // The full count from one droop, with the recovery clock running for it alone
+    edges = recovery_edges;
+    held_droop(30.0, taken);
+    edges = recovery_edges - edges;
+    check(taken == 128, $sformatf("hold of 128 clocks after a 30 ns droop (%0d)", taken));
+    check(edges == 128, $sformatf("recovery clock runs for the hold (%0d edges)", edges));
+    recover_edges(200, edges);
+    check(edges == 0, $sformatf("recovery clock stopped after the hold (%0d edges)", edges));
+    check(droop === 1'b0 && ready === 1'b1, "droop low after the hold");
+    // A droop of 0.3 ns is still caught, and one of 3 us holds from its rise
+    held_droop(0.3, taken);
+    check(taken == 128, $sformatf("hold of 128 clocks after a 0.3 ns droop (%0d)", taken));
+    @(posedge clk_int);
+    #5;
+    rise = $realtime;
+    droop_pulse(3000.0);
+    #3100;
+    check(droop === 1'b0 && droop_fell > rise + 2999.0 && droop_fell < rise + 3001.0,
+          $sformatf("droop falls with a 3 us droop, the count having run out (%0.1f ns)", droop_fell - rise));
+    // A second droop restarts the count
+    clocks(20);
+    @(posedge clk_int);
+    #5;
+    rise = $realtime;
+    droop_pulse(30.0);
+    clocks(60);
+    @(posedge clk_int);
+    #5;
+    check(droop === 1'b1 && droop_fell < rise, "droop stays high from the first droop to the second");
+    droop_pulse(30.0);
+    release_clocks(400, taken);
+    check(taken == 128, $sformatf("second droop restarts the hold for 128 clocks (%0d)", taken));
+    // A droop in the hold's last clock, early and late in it, and right after its end
+    for (int place = 0; place < 3; place++) begin
+      real delay;
+      delay = place == 0 ? 5.0 : place == 1 ? period - 1.5 : period + 5.0;
+      clocks(20);
+      @(posedge clk_int);
+      #5;
+      droop_pulse(30.0);
+      clocks(127);
+      rise = $realtime;
+      #(delay);
+      droop_pulse(10.0);
+      #0.1;
+      check(droop === 1'b1, $sformatf("droop %0.1f ns after the hold's last clock began", delay));
+      if (place < 2)
+        check(droop_fell < rise, $sformatf("droop %0.1f ns into the last clock: no gap", delay));
+      else
+        check(droop_fell > rise, "droop after the hold's end: the hold ended first");
+      release_clocks(400, taken);
+      check(taken == 128,
+            $sformatf("droop %0.1f ns after the hold's last clock began: 128 clocks (%0d)", delay, taken));
+    end
+  endtask
+
+  // Case: the early release by over, and a set that wins over it
+  task automatic case_recover_release();
+    int taken;
+    int edges;
+    realtime over_rise;
+    realtime start;
+    recover_start();
+    // over clears the hold within the clock, and the recovery clock stops
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(40);
+    #5;
+    over_pulse(100.0);
+    over_rise = $realtime;
+    #0.5;
+    check(over === 1'b1 && droop === 1'b0, "over rises and droop falls at once");
+    recover_edges(200, edges);
+    check(edges == 0, $sformatf("recovery clock stops at the release (%0d edges)", edges));
+    check(droop === 1'b0 && droop_fell >= over_rise, "droop stays low after the release");
+    // over high when a droop comes: the droop sets the hold, and the level of over clears nothing
+    qb4_direct = 1'b1;
+    clocks(5);
+    held_droop(30.0, taken);
+    check(taken == 128, $sformatf("droop during over: hold of 128 clocks (%0d)", taken));
+    qb4_direct = 1'b0;
+    // over rising while therm3 is high: the set wins
+    clocks(20);
+    @(posedge clk_int);
+    #5;
+    droop_pulse(200.0);
+    fork
+      release_clocks(400, taken);
+      begin
+        #100;
+        over_pulse(50.0);
+      end
+    join
+    check(taken == 128, $sformatf("over during the droop: hold of 128 clocks (%0d)", taken));
+    // over in the hold's last clock and right after its end
+    clocks(20);
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(127);
+    #5;
+    over_pulse(30.0);
+    #0.5;
+    check(droop === 1'b0, "over in the hold's last clock releases it");
+    clocks(200);
+    check(droop === 1'b0, "no hold after over in the last clock");
+    // The release by a real return: a droop of 150 mV held 2 us, through the core model
+    direct_core = 1'b0;
+    clocks(100);
+    @(posedge clk_int);
+    #5;
+    start = $realtime;
+    rail(VDD - 0.15);
+    #20;
+    check(droop === 1'b1, "droop rises with a 150 mV droop");
+    #1980;
+    check(droop === 1'b1 && droop_fell < start, "droop held through a 150 mV droop of 2 us");
+    rail(VDD);
+    @(posedge over);
+    over_rise = $realtime;
+    #20;
+    check(droop === 1'b0 && droop_fell >= over_rise,
+          $sformatf("droop falls within 20 ns of over (%0.1f ns)", droop_fell - over_rise));
+    clocks(400);
+    // A return of 150 mV after 100 ns shows no overshoot, so the hold runs its count
+    @(posedge clk_int);
+    #5;
+    start = $realtime;
+    fork
+      release_clocks(400, taken);
+      begin
+        rail(VDD - 0.15);
+        #100;
+        rail(VDD);
+      end
+    join
+    check(taken == 128, $sformatf("150 mV droop of 100 ns: hold runs the count (%0d)", taken));
+    check(over_rose < start, "no overshoot on the return after 100 ns");
+  endtask
+
+  // Case: recover, sense, ready, pd and reset while the hold is on
+  task automatic case_recover_modes();
+    int taken;
+    int edges;
+    recover_start();
+    // recover low clears the hold, and its return does not bring it back
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(30);
+    recover = 1'b0;
+    #0.5;
+    check(droop === 1'b0, "recover low clears the hold");
+    clocks(10);
+    recover = 1'b1;
+    recover_edges(200, edges);
+    check(droop === 1'b0 && edges == 0, "recover high again brings no hold back");
+    // With recover low a droop is flagged only while it lasts
+    recover = 1'b0;
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    #10;
+    check(droop === 1'b1, "droop with recover low");
+    #25;
+    check(droop === 1'b0, "no hold with recover low");
+    recover_edges(50, edges);
+    check(edges == 0, "recovery clock stopped with recover low");
+    // recover rising during a droop holds nothing, since no rise came with recover high
+    droop_pulse(100.0);
+    #50;
+    recover = 1'b1;
+    #60;
+    check(droop === 1'b0, "recover rising during a droop holds nothing");
+    // sense during a hold moves the core trim and leaves the hold and its count
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(30);
+    sense = 2'b01;
+    #1;
+    check(core_trim === 4'd4 && droop === 1'b1, "sense 01 during the hold");
+    clocks(30);
+    sense = 2'b10;
+    #1;
+    check(core_trim === 4'd11 && droop === 1'b1, "sense 10 during the hold");
+    release_clocks(400, taken);
+    check(taken == 128 - 60, $sformatf("hold keeps its count through sense changes (%0d)", taken));
+    sense = 2'b00;
+    // ready low clears the hold: a calibration request, with taps 7 and 8 from the model again
+    clocks(20);
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(10);
+    direct_core = 1'b0;
+    start_calibration();
+    clocks(2);
+    check(ready === 1'b0 && droop === 1'b0, "a calibration clears the hold");
+    wait_ready(CALIBRATION_LIMIT, taken);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd7, "window 3..12 calibrated again");
+    direct_core = 1'b1;
+    recover_edges(200, edges);
+    check(droop === 1'b0 && edges == 0, "no hold after the calibration");
+    // A droop while ready is low holds nothing after ready rises
+    power_down(10);
+    clocks(100);
+    droop_pulse(30.0);
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    recover_edges(100, edges);
+    check(droop === 1'b0 && edges == 0, "a droop in the wake count holds nothing");
+    // pd during the hold
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(50);
+    @(posedge clk_pin);
+    #2 pd = 1'b1;
+    repeat (10) @(posedge clk_pin);
+    check_pd_pins(4'd7, 1'b1, "pd during the hold");
+    #3 pd = 1'b0;
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    check(taken == WAKE_CLOCKS, $sformatf("pd during the hold: ready after %0d clocks", taken));
+    recover_edges(200, edges);
+    check(droop === 1'b0 && edges == 0, "pd during the hold: no hold after the wake");
+    held_droop(30.0, taken);
+    check(taken == 128, $sformatf("pd during the hold: the next hold is 128 clocks (%0d)", taken));
+    // reset during the hold
+    @(posedge clk_int);
+    #5;
+    droop_pulse(30.0);
+    clocks(50);
+    rst_n = 1'b0;
+    #1;
+    check(droop === 1'b0 && ready === 1'b0, "reset during the hold clears droop");
+    clocks(3);
+    #3 rst_n = 1'b1;
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    check(taken == WAKE_CLOCKS, $sformatf("reset during the hold: ready after %0d clocks", taken));
+    recover_edges(200, edges);
+    check(droop === 1'b0 && edges == 0, "reset during the hold: no hold after the wake");
+    held_droop(30.0, taken);
+    check(taken == 128, $sformatf("reset during the hold: the next hold is 128 clocks (%0d)", taken));
+    recover = 1'b0;
+  endtask
+
+  localparam int CASES = 30;
 
   string   case_name = "";
   realtime case_started = 0.0;
@@ -1367,6 +2002,26 @@ module rds_logic_tb;
       24: begin
         case_name = "restart_late";
         case_restart(4, 7);
+      end
+      25: begin
+        case_name = "sense_codes";
+        case_sense_codes();
+      end
+      26: begin
+        case_name = "sense_banks";
+        case_sense_banks();
+      end
+      27: begin
+        case_name = "recover_count";
+        case_recover_count();
+      end
+      28: begin
+        case_name = "recover_release";
+        case_recover_release();
+      end
+      29: begin
+        case_name = "recover_modes";
+        case_recover_modes();
       end
     endcase
     $display("CASE %s checks %0d failures %0d", case_name, checks - case_checks,

@@ -20,7 +20,7 @@ source_root=$1
 work=$2
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 liberty=$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-blocks="rds_ctrl rds_encoder rds_keep"
+blocks="rds_ctrl rds_recover rds_encoder rds_keep"
 retain=$root/model/rds_retain.sv
 for file in $retain $liberty $stdcell/verilog/sg13g2_stdcell.v $stdcell/verilog/sg13g2_udp.v; do
   test -f $file || fail "$file not found"
@@ -46,6 +46,7 @@ done
 {
   for block in $blocks; do
     instance=${block#rds_}
+    test $block = rds_recover && instance=recovery
     awk -v instance=$instance '$1 ~ /^sg13g2_(df|sdf|dl)[a-z0-9_]*$/ {
         name = $2
         if (substr(name, 1, 1) == "\\") name = name " "
@@ -59,10 +60,10 @@ done
     }' $retain
 } > $work/rds_reset_registers.svh
 retain_bits=$(grep -c '^ *rds_retain_bit ' $retain)
-test "$retain_bits" -eq 10 || fail "$retain has $retain_bits kept bits, rds_retain has 10"
+test "$retain_bits" -eq 18 || fail "$retain has $retain_bits kept bits, rds_retain has 18"
 
 iverilog -g2012 -Wall -Wno-timescale -I $work -o $work/rds_reset_tb.vvp tests/logic/rds_reset_tb.sv \
-  $work/synth/rds_ctrl.v $work/synth/rds_encoder.v $work/synth/rds_keep.v $retain \
+  $work/synth/rds_ctrl.v $work/synth/rds_recover.v $work/synth/rds_encoder.v $work/synth/rds_keep.v $retain \
   -l $stdcell/verilog/sg13g2_stdcell.v -l $stdcell/verilog/sg13g2_udp.v 2> $work/compile.log
 status=$?
 grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' $work/compile.log |

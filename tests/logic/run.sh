@@ -26,8 +26,8 @@ rm -rf $bench $work/reset
 mkdir -p $bench
 
 iverilog -g2012 -Wall -o $bench/rds_logic_tb.vvp tests/logic/rds_logic_tb.sv model/rds_core_model.sv \
-  model/rds_ladder.sv model/rds_cell.sv model/rds_retain.sv rtl/rds_ctrl.sv rtl/rds_encoder.sv \
-  rtl/rds_keep.sv -l $verilog/sg13g2_stdcell.v -l $verilog/sg13g2_udp.v 2> $bench/compile.log
+  model/rds_ladder.sv model/rds_cell.sv model/rds_retain.sv rtl/rds_ctrl.sv rtl/rds_recover.sv \
+  rtl/rds_encoder.sv rtl/rds_keep.sv -l $verilog/sg13g2_stdcell.v -l $verilog/sg13g2_udp.v 2> $bench/compile.log
 status=$?
 grep -v 'sg13g2_stdcell.v:[0-9]*: sorry: ifnone with an edge-sensitive path' $bench/compile.log |
   grep -v "sg13g2_stdcell.v:[0-9]*: warning: implicit definition of wire 'n1'" >&2
@@ -50,8 +50,13 @@ wait $reset_pid || { cat $work/reset.log >&2; fail "the reset test did not finis
 unknowns=$(sed -n 's/^unknowns = \([0-9]*\)$/\1/p' $work/reset.log)
 test -n "$unknowns" || fail "the reset test printed no unknowns"
 
-# Every register and latch of rds_ctrl takes a deposit
-registers=$(grep -Ec '^ *sg13g2_(df|sdf|dl)[a-z0-9_]* ' $work/reset/synth/rds_ctrl.v)
+# Every register and latch of rds_ctrl and rds_recover takes a deposit
+registers=0
+for block in rds_ctrl rds_recover; do
+  netlist=$work/reset/synth/$block.v
+  test -f $netlist || fail "$netlist is missing"
+  registers=$((registers + $(grep -Ec '^ *sg13g2_(df|sdf|dl)[a-z0-9_]* ' $netlist)))
+done
 
 checks=0
 failures=0
@@ -67,7 +72,7 @@ while [ $index -lt $cases ]; do
   failures=$((failures + $5))
   deposited=$(sed -n 's/^DEPOSIT bits \([0-9]*\)$/\1/p' $log)
   if [ "$deposited" != "$registers" ]; then
-    echo "FAIL case $index deposits into ${deposited:-no} bits, rds_ctrl has $registers flops and latches"
+    echo "FAIL case $index deposits into ${deposited:-no} bits, rds_ctrl and rds_recover have $registers flops and latches"
     failures=$((failures + 1))
   fi
   index=$((index + 1))
