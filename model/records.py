@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records too long for transistors, run on the model: calibration over mismatch draws and the droop map."""
+"""Records too long for transistors, run on the model: calibration, fine trips, droop map and recovery map."""
 
 import argparse
 import concurrent.futures
@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL = ["rds_ladder.sv", "rds_cell.sv", "rds_core_model.sv"]
-LOGIC = ["rds_ctrl.sv", "rds_keep.sv", "rds_encoder.sv", "rds_logic.sv"]
+LOGIC = ["rds_ctrl.sv", "rds_keep.sv", "rds_encoder.sv", "rds_recover.sv", "rds_logic.sv"]
 
 # Printed name in the model bench against the model's plusarg
 PARAMETERS = {
@@ -123,6 +123,110 @@ def parse_map(text):
     return rows
 
 
+FINE_FIELDS = ["cal_ok", "step", "trim", "low", "high", "code_01", "code_10", "droop_00_mv", "over_00_mv",
+               "droop_01_mv", "over_01_mv", "droop_10_mv", "over_10_mv"]
+
+
+def parse_fine(text):
+    draws = []
+    done = False
+    for line in text.splitlines():
+        if line == "DONE":
+            done = True
+        elif line.startswith("FINE "):
+            fields = line.split()
+            if len(fields) != 2 + 2 * len(FINE_FIELDS) or fields[2::2] != FINE_FIELDS:
+                raise RecordError(f"unparsed line: {line}")
+            draw = {"draw": int(fields[1]), "cal_ok": fields[3] == "1", "cal_ok_known": fields[3] in "01"}
+            try:
+                for name, value in zip(FINE_FIELDS[1:7], fields[5:16:2]):
+                    draw[name] = int(value)
+                for name, value in zip(FINE_FIELDS[7:], fields[17::2]):
+                    draw[name] = float(value)
+            except ValueError:
+                raise RecordError(f"unparsed line: {line}")
+            draws.append(draw)
+    if not done:
+        raise RecordError("the calibration bench did not finish")
+    return draws
+
+
+def fine_codes(trim, low, high, step, cal_ok):
+    """Trims of sense 01 and 10 by rds_ctrl's rule: edge distances saturated to 2..5, sums clamped."""
+    if not cal_ok:
+        return trim, trim
+    below = min(max(trim - low, 2), 5)
+    above = min(max(high - trim, 2), 5)
+    return min(max(trim + step - below, 0), 15), min(max(trim + above - step, 0), 15)
+
+
+def parse_recover(text):
+    setup = None
+    cases = []
+    releases = []
+    done = False
+    for line in text.splitlines():
+        fields = line.split()
+        if line == "DONE":
+            done = True
+        elif line.startswith("SETUP "):
+            if len(fields) != 17 or fields[1::2] != ["sense", "cal_ok", "trim", "core_trim", "droop_trip_mv",
+                                                      "over_trip_mv", "hold_clocks", "period_ns"]:
+                raise RecordError(f"unparsed line: {line}")
+            setup = {"sense": fields[2], "cal_ok": fields[4] == "1", "trim": int(fields[6]),
+                     "core_trim": int(fields[8]), "droop_trip_mv": float(fields[10]),
+                     "over_trip_mv": float(fields[12]), "hold_clocks": int(fields[14]),
+                     "period_ns": float(fields[16])}
+        elif line.startswith("CASE "):
+            names = ["depth_mv", "width_ns", "rises", "rise_ns", "first_fall_ns", "fall_ns", "over_ns", "stuck",
+                     "released"]
+            if len(fields) != 19 or fields[1::2] != names:
+                raise RecordError(f"unparsed line: {line}")
+            case = dict(zip(names, fields[2::2]))
+            try:
+                for name in ("depth_mv", "width_ns"):
+                    case[name] = float(case[name])
+                case["rises"] = int(case["rises"])
+                for name in ("rise_ns", "first_fall_ns", "fall_ns", "over_ns"):
+                    case[name] = None if case[name] == "none" else float(case[name])
+            except ValueError:
+                raise RecordError(f"unparsed line: {line}")
+            if case["stuck"] not in "01" or case["released"] not in "01":
+                raise RecordError(f"unparsed line: {line}")
+            case["stuck"] = case["stuck"] == "1"
+            case["released"] = case["released"] == "1"
+            cases.append(case)
+        elif line.startswith("RELEASE "):
+            if len(fields) != 5 or fields[1] != "depth_mv" or fields[3] != "width_ns":
+                raise RecordError(f"unparsed line: {line}")
+            releases.append((float(fields[2]), None if fields[4] == "none" else float(fields[4])))
+    if not done or setup is None:
+        raise RecordError("the recovery map bench did not finish")
+    return setup, cases, releases
+
+
+def hold_cell(case):
+    """One cell of the recovery map: the droop pin's fall against the end of the droop, in ns."""
+    if case["stuck"]:
+        return "stuck"
+    if case["rise_ns"] is None:
+        return "none"
+    if case["rises"] > 1:
+        return f"{case['rises']} rises"
+    fall = case["fall_ns"]
+    if fall is None:
+        return "no fall"
+    text = f"{fall:+.0f}" if abs(fall) >= 10 else f"{fall:+.1f}"
+    return "r" + text if case["released"] else text
+
+
+def release_estimate(depth_mv, trip_mv, tau_ns):
+    """Droop time after which the return reaches the overshoot trip, as architecture.md estimates it."""
+    if trip_mv <= 0 or depth_mv <= trip_mv:
+        return None
+    return tau_ns * math.log(1.36 / (1.0 - trip_mv / depth_mv))
+
+
 def percentile(values, share):
     ordered = sorted(values)
     index = min(len(ordered) - 1, max(0, math.ceil(share * len(ordered)) - 1))
@@ -131,10 +235,7 @@ def percentile(values, share):
 
 def calibration(arguments, parameters, work):
     vvp = work / "calibration.vvp"
-    sources = [ROOT / "model/calibration_tb.sv"]
-    sources += [ROOT / "model" / f for f in MODEL + ["rds_retain.sv", "rds_model.sv"]]
-    sources += [ROOT / "rtl" / f for f in LOGIC]
-    compile_bench("calibration_tb", sources, vvp, kit=True)
+    compile_bench("calibration_tb", macro_sources("calibration_tb.sv"), vvp, kit=True)
     slices = []
     size = math.ceil(arguments.draws / arguments.jobs)
     for first in range(0, arguments.draws, size):
@@ -162,11 +263,152 @@ def calibration(arguments, parameters, work):
         print(f"droop_min_mv = {min(moved):.1f}")
         print(f"droop_p99_mv = {percentile(moved, 0.99):.1f}")
         print(f"droop_max_mv = {max(moved):.1f}")
-    print(f"droop_over_130mv = {sum(1 for d in draws if d['droop_mv'] > 130 or d['droop_mv'] < 0)}")
+    print(f"droop_over_130mv = {sum(1 for d in draws if d['droop_mv'] > 130 or d['droop_mv'] <= 0)}")
     edges = [0, 60, 70, 80, 90, 100, 110, 120, 130, 1000]
     for low, high in zip(edges, edges[1:]):
         count = sum(1 for value in moved if low < value <= high)
         print(f"histogram {low} to {high} mV: {count}")
+
+
+def macro_sources(bench):
+    sources = [ROOT / "model" / bench]
+    sources += [ROOT / "model" / f for f in MODEL + ["rds_retain.sv", "rds_model.sv"]]
+    return sources + [ROOT / "rtl" / f for f in LOGIC]
+
+
+def trip_row(name, values, limit_mv):
+    """Lowest, mean and highest of the trips that moved above rest, and the draws that fail the limit."""
+    moved = [v for v in values if v > 0]
+    at_rest = sum(1 for v in values if v == 0)
+    none = sum(1 for v in values if v < 0)
+    if moved:
+        figures = f"{min(moved):.1f} | {statistics.fmean(moved):.1f} | {max(moved):.1f}"
+    else:
+        figures = "none | none | none"
+    if limit_mv is None:
+        return f"| {name} | none | {figures} | none | {at_rest} | {none} |"
+    over = sum(1 for v in values if v > limit_mv) + none
+    return f"| {name} | {limit_mv:.0f} | {figures} | {over} | {at_rest} | {none} |"
+
+
+def fine(arguments, parameters, work):
+    vvp = work / "fine.vvp"
+    compile_bench("calibration_tb", macro_sources("calibration_tb.sv"), vvp, kit=True)
+    slices = []
+    size = math.ceil(arguments.draws / arguments.jobs)
+    for first in range(0, arguments.draws, size):
+        count = min(size, arguments.draws - first)
+        slices.append(plusargs(parameters) + [f"+first={first}", f"+draws={count}",
+                                              f"+sigma_mv={arguments.sigma_mv}", "+fine=1"])
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        outputs = list(pool.map(lambda a: run_bench(vvp, a, arguments.timeout), slices))
+    draws = [d for text in outputs for d in parse_fine(text)]
+    if len(draws) != arguments.draws:
+        raise RecordError(f"{len(draws)} draws came back of {arguments.draws}")
+    (work / "fine.txt").write_text("".join(outputs))
+
+    steps = sorted({d["step"] for d in draws})
+    unknown = [d["draw"] for d in draws if not d["cal_ok_known"]]
+    mismatched = [d["draw"] for d in draws
+                  if fine_codes(d["trim"], d["low"], d["high"], d["step"], d["cal_ok"])
+                  != (d["code_01"], d["code_10"])]
+    print(f"draws = {len(draws)}")
+    print(f"sigma_mv = {arguments.sigma_mv}")
+    print(f"fine_step = {', '.join(str(s) for s in steps)}")
+    print(f"cal_ok_unknown = {len(unknown)}")
+    print(f"cal_ok_yield_pct = {100.0 * sum(1 for d in draws if d['cal_ok']) / len(draws):.2f}")
+    print(f"code_rule_mismatch = {len(mismatched)}")
+    for draw in mismatched[:10]:
+        print(f"code rule mismatch in draw {draw}")
+    print()
+    print("| Trip | Limit (mV) | Lowest (mV) | Mean (mV) | Highest (mV) | Over the limit | Moved at rest |"
+          " None within 250 mV |")
+    print("|---|---|---|---|---|---|---|---|")
+    print(trip_row("Droop, sense 00", [d["droop_00_mv"] for d in draws], 130))
+    print(trip_row("Droop, sense 01", [d["droop_01_mv"] for d in draws], 50))
+    print(trip_row("Droop, sense 10", [d["droop_10_mv"] for d in draws], 130))
+    print(trip_row("Overshoot, sense 00", [d["over_00_mv"] for d in draws], None))
+    print(trip_row("Overshoot, sense 01", [d["over_01_mv"] for d in draws], None))
+    print(trip_row("Overshoot, sense 10", [d["over_10_mv"] for d in draws], 50))
+    print()
+    edges = [0, 10, 20, 30, 40, 50, 60, 1000]
+    print("| Fine trip (mV) | " + " | ".join(f"{a} to {b}" for a, b in zip(edges, edges[1:-1])) + " | over 60 |")
+    print("|---|" + "---|" * (len(edges) - 1))
+    for name, key in (("Droop, sense 01", "droop_01_mv"), ("Overshoot, sense 10", "over_10_mv")):
+        counts = [sum(1 for d in draws if low < d[key] <= high) for low, high in zip(edges, edges[1:])]
+        print(f"| {name} | " + " | ".join(str(c) for c in counts) + " |")
+    print()
+    accepted = [d for d in draws if d["cal_ok"]]
+    print("| Window, draws with cal_ok | Lowest | Mean | Highest |")
+    print("|---|---|---|---|")
+    for name, values in (("lo", [d["low"] for d in accepted]), ("hi", [d["high"] for d in accepted]),
+                         ("m", [d["trim"] for d in accepted]),
+                         ("m - lo", [d["trim"] - d["low"] for d in accepted]),
+                         ("hi - m", [d["high"] - d["trim"] for d in accepted]),
+                         ("m - code of sense 01", [d["trim"] - d["code_01"] for d in accepted]),
+                         ("code of sense 10 - m", [d["code_10"] - d["trim"] for d in accepted])):
+        if values:
+            print(f"| {name} | {min(values)} | {statistics.fmean(values):.2f} | {max(values)} |")
+    print()
+    print("| Edge distance | " + " | ".join(str(v) for v in range(0, 9)) + " |")
+    print("|---|" + "---|" * 9)
+    for name, key in (("m - lo", "low"), ("hi - m", "high")):
+        values = [abs(d["trim"] - d[key]) for d in accepted]
+        print(f"| {name} | " + " | ".join(str(values.count(v)) for v in range(0, 9)) + " |")
+    saturated = sum(1 for d in accepted
+                    if not 2 <= d["trim"] - d["low"] <= 5 or not 2 <= d["high"] - d["trim"] <= 5)
+    print(f"distance_saturated = {saturated}")
+
+
+def recover_map(arguments, parameters, work):
+    vvp = work / "recover_map.vvp"
+    compile_bench("recover_map_tb", macro_sources("recover_map_tb.sv"), vvp, kit=True)
+    senses = ["00", "10"]
+    runs = [plusargs(parameters) + [f"+sense={int(s, 2)}"] for s in senses]
+    with concurrent.futures.ThreadPoolExecutor(min(arguments.jobs, len(runs))) as pool:
+        outputs = list(pool.map(lambda a: run_bench(vvp, a, arguments.timeout), runs))
+    (work / "recover_map.txt").write_text("".join(outputs))
+    results = [parse_recover(text) for text in outputs]
+    tau = parameters["tau_ns"]
+    print(f"tau_ns = {tau:.1f}")
+    for sense, (setup, cases, releases) in zip(senses, results):
+        if setup["sense"] != sense:
+            raise RecordError(f"the bench of sense {sense} ran sense {setup['sense']}")
+        if not setup["cal_ok"]:
+            raise RecordError(f"calibration failed in the bench of sense {sense}")
+        print()
+        print(f"sense {sense}: trim {setup['trim']}, core trim {setup['core_trim']}, droop trip "
+              f"{setup['droop_trip_mv']:.1f} mV, overshoot trip {setup['over_trip_mv']:.1f} mV, hold "
+              f"{setup['hold_clocks']} clocks of {setup['period_ns']:.0f} ns")
+        stuck = sum(1 for c in cases if c["stuck"])
+        delays = [c["fall_ns"] - c["over_ns"] for c in cases if c["released"]]
+        print(f"stuck = {stuck}")
+        if delays:
+            print(f"release_delay_max_ns = {max(delays):.3f}")
+        widths = sorted({c["width_ns"] for c in cases})
+        depths = sorted({c["depth_mv"] for c in cases})
+        table = {(c["depth_mv"], c["width_ns"]): c for c in cases}
+        print("| Depth (mV) | " + " | ".join(f"{w:.0f} ns" for w in widths) + " |")
+        print("|---|" + "---|" * len(widths))
+        for depth in depths:
+            print(f"| {depth:.0f} | " + " | ".join(hold_cell(table[(depth, w)]) if (depth, w) in table else "missing"
+                                                  for w in widths) + " |")
+    print()
+    print("| Depth (mV) | " + " | ".join(f"Released after, sense {s} | Estimate, sense {s}" for s in senses) + " |")
+    print("|---|" + "---|---|" * len(senses))
+    depths = [depth for depth, _ in results[0][2]]
+    for depth in depths:
+        cells = []
+        for setup, cases, releases in results:
+            width = dict(releases).get(depth)
+            flagged = any(c["rise_ns"] is not None for c in cases if c["depth_mv"] == depth)
+            if not flagged:
+                cells.append("not flagged")
+            else:
+                cells.append("none within 2 us" if width is None else f"{width:.0f} ns, {width / tau:.2f} tau")
+            estimate = release_estimate(depth, setup["over_trip_mv"], tau)
+            cells.append("none" if estimate is None else f"{estimate:.0f} ns, {estimate / tau:.2f} tau")
+        print(f"| {depth:.0f} | " + " | ".join(cells) + " |")
 
 
 def droop_map(arguments, parameters, work):
@@ -185,7 +427,7 @@ def droop_map(arguments, parameters, work):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["calibration", "map"])
+    parser.add_argument("record", choices=["calibration", "fine", "map", "recover"])
     parser.add_argument("--parameters", required=True, help="command.log of a model bench run")
     parser.add_argument("--work", default="build/model")
     parser.add_argument("--draws", type=int, default=1000)
@@ -204,10 +446,8 @@ def main():
             arguments.code = read_trim_code(arguments.parameters)
         if not 0 <= arguments.code <= 15:
             raise RecordError(f"trim code {arguments.code} is outside 0 to 15")
-        if arguments.record == "calibration":
-            calibration(arguments, parameters, work)
-        else:
-            droop_map(arguments, parameters, work)
+        records = {"calibration": calibration, "fine": fine, "map": droop_map, "recover": recover_map}
+        records[arguments.record](arguments, parameters, work)
     except (RecordError, OSError, subprocess.TimeoutExpired) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
