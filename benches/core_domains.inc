@@ -1,4 +1,5 @@
-* Core with the header, the encoder on vdd_sw and the always-on clamps as in the macro, bench drivers and 10 fF loads
+* Core with the header, the encoder on vdd_sw and the always-on clamps as in the macro, bench drivers and 10 fF loads.
+* The encoder's hold input comes from the deck's own include: a tie in core_fixture.inc, or rds_recover.
 
 .include $ROOT/spice/rds_core.spice
 .include $ROOT/build/synth/rds_encoder.spice
@@ -38,15 +39,16 @@ Xlow_tie low_sw vdd_sw 0 sg13g2_tielo
 Xhigh_tie high_sw vdd_sw 0 sg13g2_tiehi
 Xready_n ready_n ready_sw vdd_sw 0 sg13g2_inv_1
 
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready_sw code_n0 code_n1 code_n2 droop_n over_n vdd_sw 0 rds_encoder
+Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready_sw hold code_n0 code_n1 code_n2 droop_n over_n vdd_sw 0 rds_encoder
 
-Xkeep clk_n rst_n pdb qb0 qb1 qb2 qb3 qb4 qb5 qb6
-+ low_sw low_sw high_sw high_sw high_sw high_sw low_sw high_sw low_sw low_sw
+Xkeep clk_n rst_n pdb qb0 qb1 qb2 qb3 qb4 qb5 qb6 low_sw low_sw
++ high_sw high_sw high_sw high_sw high_sw high_sw high_sw high_sw low_sw high_sw low_sw low_sw
 + high_sw high_sw high_sw high_sw ready_n code_n0 code_n1 code_n2 droop_n over_n
 + bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select
 + awake kept_trim0 kept_trim1 kept_trim2 kept_trim3 core_trim0 core_trim1 core_trim2 core_trim3
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2 droop over ready
-+ bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n bank_data0 bank_data1 bank_data2 bank_data3
++ bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n
++ bank_data0 bank_data1 bank_data2 bank_data3 bank_data4 bank_data5 bank_data6 bank_data7
 + select_data bank_reset_n cal_ok_reset_n vdd 0 rds_keep
 
 * Kept bits, held in their reset state. Without a state the operating point found no solution, since
@@ -59,11 +61,21 @@ Xkeep clk_n rst_n pdb qb0 qb1 qb2 qb3 qb4 qb5 qb6
 .ic v(xretain.xbank1_1.x)=0 v(xretain.xbank1_1.s)={vdd} v(bank1_1)=0
 .ic v(xretain.xbank1_2.x)=0 v(xretain.xbank1_2.s)={vdd} v(bank1_2)=0
 .ic v(xretain.xbank1_3.x)=0 v(xretain.xbank1_3.s)={vdd} v(bank1_3)=0
+.ic v(xretain.xbank0_4.x)=0 v(xretain.xbank0_4.s)={vdd} v(bank0_4)=0
+.ic v(xretain.xbank0_5.x)=0 v(xretain.xbank0_5.s)={vdd} v(bank0_5)=0
+.ic v(xretain.xbank0_6.x)=0 v(xretain.xbank0_6.s)={vdd} v(bank0_6)=0
+.ic v(xretain.xbank0_7.x)=0 v(xretain.xbank0_7.s)={vdd} v(bank0_7)=0
+.ic v(xretain.xbank1_4.x)=0 v(xretain.xbank1_4.s)={vdd} v(bank1_4)=0
+.ic v(xretain.xbank1_5.x)=0 v(xretain.xbank1_5.s)={vdd} v(bank1_5)=0
+.ic v(xretain.xbank1_6.x)=0 v(xretain.xbank1_6.s)={vdd} v(bank1_6)=0
+.ic v(xretain.xbank1_7.x)=0 v(xretain.xbank1_7.s)={vdd} v(bank1_7)=0
 .ic v(xretain.xselect.x)=0 v(xretain.xselect.s)={vdd} v(select)=0
 .ic v(xretain.xcal_ok.x)=0 v(xretain.xcal_ok.s)={vdd} v(cal_ok)=0
 Xretain vdd 0 bank0_gate_n bank1_gate_n select_gate_n cal_ok_gate_n
-+ bank_data0 bank_data1 bank_data2 bank_data3 select_data awake bank_reset_n rst_n cal_ok_reset_n
-+ bank0_0 bank0_1 bank0_2 bank0_3 bank1_0 bank1_1 bank1_2 bank1_3 select cal_ok rds_retain
++ bank_data0 bank_data1 bank_data2 bank_data3 bank_data4 bank_data5 bank_data6 bank_data7
++ select_data awake bank_reset_n rst_n cal_ok_reset_n
++ bank0_0 bank0_1 bank0_2 bank0_3 bank0_4 bank0_5 bank0_6 bank0_7
++ bank1_0 bank1_1 bank1_2 bank1_3 bank1_4 bank1_5 bank1_6 bank1_7 select cal_ok rds_retain
 
 * 10 fF on every output
 Ctherm0 therm0 0 10f

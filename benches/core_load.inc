@@ -15,7 +15,7 @@ Xcore vdd 0 pd trim0 trim1 trim2 trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core
 * do not change where a cell flips.
 Xready_tie ready vdd 0 sg13g2_tiehi
 Xlow_tie clamp_low vdd 0 sg13g2_tielo
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready code_n0 code_n1 code_n2 droop_n over_n vdd 0 rds_encoder
+Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 ready clamp_low code_n0 code_n1 code_n2 droop_n over_n vdd 0 rds_encoder
 Xclamp0 therm0 qb0 clamp_low vdd 0 sg13g2_nor2_1
 Xclamp1 therm1 qb1 clamp_low vdd 0 sg13g2_nor2_1
 Xclamp2 therm2 qb2 clamp_low vdd 0 sg13g2_nor2_1

@@ -4,6 +4,7 @@
 .include $ROOT/build/synth/rds_encoder.spice
 .include $ROOT/build/synth/rds_keep.spice
 .include $ROOT/build/synth/rds_ctrl.spice
+.include $ROOT/build/synth/rds_recover.spice
 .include $ROOT/spice/rds_logic.spice
 .include $ROOT/spice/rds_top.spice
 .include $ROOT/benches/top_fixture.inc
@@ -33,7 +34,8 @@ Vcase power_case 0 {power_case}
 * switched rail, after the fixture's line so that this one holds
 .ic v(xtop.vdd_sw)={on}
 
-* Kept state in rds_retain: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted).
+* Kept state in rds_retain: bank0 = 5, bank1 = 11, select = 1, cal_ok = 1 (bank bit 3 is stored inverted),
+* and the edge bits 4 to 7 at 1010 in bank0 and 0101 in bank1.
 * signoff renames a drawn block's inner nets in probes on a top-level instance only, so these name the
 * extracted nets (x1/n becomes x1_n) and hold only for the extracted block.
 .ic v(xtop.xretain.xbank0_0_x)={vdd} v(xtop.xretain.xbank0_0_s)=0 v(xtop.bank0_0)={vdd}
@@ -44,6 +46,14 @@ Vcase power_case 0 {power_case}
 .ic v(xtop.xretain.xbank1_1_x)={vdd} v(xtop.xretain.xbank1_1_s)=0 v(xtop.bank1_1)={vdd}
 .ic v(xtop.xretain.xbank1_2_x)=0 v(xtop.xretain.xbank1_2_s)={vdd} v(xtop.bank1_2)=0
 .ic v(xtop.xretain.xbank1_3_x)=0 v(xtop.xretain.xbank1_3_s)={vdd} v(xtop.bank1_3)=0
+.ic v(xtop.xretain.xbank0_4_x)={vdd} v(xtop.xretain.xbank0_4_s)=0 v(xtop.bank0_4)={vdd}
+.ic v(xtop.xretain.xbank0_5_x)=0 v(xtop.xretain.xbank0_5_s)={vdd} v(xtop.bank0_5)=0
+.ic v(xtop.xretain.xbank0_6_x)={vdd} v(xtop.xretain.xbank0_6_s)=0 v(xtop.bank0_6)={vdd}
+.ic v(xtop.xretain.xbank0_7_x)=0 v(xtop.xretain.xbank0_7_s)={vdd} v(xtop.bank0_7)=0
+.ic v(xtop.xretain.xbank1_4_x)=0 v(xtop.xretain.xbank1_4_s)={vdd} v(xtop.bank1_4)=0
+.ic v(xtop.xretain.xbank1_5_x)={vdd} v(xtop.xretain.xbank1_5_s)=0 v(xtop.bank1_5)={vdd}
+.ic v(xtop.xretain.xbank1_6_x)=0 v(xtop.xretain.xbank1_6_s)={vdd} v(xtop.bank1_6)=0
+.ic v(xtop.xretain.xbank1_7_x)={vdd} v(xtop.xretain.xbank1_7_s)=0 v(xtop.bank1_7)={vdd}
 .ic v(xtop.xretain.xselect_x)={vdd} v(xtop.xretain.xselect_s)=0 v(xtop.select)={vdd}
 .ic v(xtop.xretain.xcal_ok_x)={vdd} v(xtop.xretain.xcal_ok_s)=0 v(cal_ok)={vdd}
 
@@ -54,6 +64,14 @@ Vcase power_case 0 {power_case}
 .ic v(xtop.awake)=0 v(xtop.xlogic.xkeep.xawake_reg.net5)=0 v(xtop.xlogic.xkeep.xawake_reg.net4)=0
 + v(xtop.xlogic.xkeep.xawake_reg.net1)={vdd} v(xtop.xlogic.xkeep.xawake_reg.net2)={vdd}
 + v(xtop.xlogic.xkeep.xawake_reg.net6)={vdd}
+
+* rds_recover with a hold under way, caught and counting high, in the powered cases
+.ic v(xtop.xlogic.xrecover.caught)={on} v(xtop.xlogic.xrecover.xcaught_reg.net5)={on}
++ v(xtop.xlogic.xrecover.xcaught_reg.net4)={on} v(xtop.xlogic.xrecover.xcaught_reg.net1)={vdd-on}
++ v(xtop.xlogic.xrecover.xcaught_reg.net2)={vdd-on} v(xtop.xlogic.xrecover.xcaught_reg.net6)={vdd-on}
+.ic v(xtop.xlogic.xrecover.counting)={on} v(xtop.xlogic.xrecover.xcounting_reg.net5)={on}
++ v(xtop.xlogic.xrecover.xcounting_reg.net4)={on} v(xtop.xlogic.xrecover.xcounting_reg.net1)={vdd-on}
++ v(xtop.xlogic.xrecover.xcounting_reg.net2)={vdd-on} v(xtop.xlogic.xrecover.xcounting_reg.net6)={vdd-on}
 
 * Switched flops, all at 0 V in the unpowered case. We hold the clock gate latch open, so that
 * gclk is high with the NAND2 output and the masters hold the forced values too.
@@ -99,6 +117,8 @@ save vdd pd xtop.vdd_sw xtop.awake ready droop over cal_ok trim0 trim1 trim2 tri
 save xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0
 save xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0
 save xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready xtop.xlogic.xkeep.sync_0
+save xtop.xlogic.xrecover.caught xtop.xlogic.xrecover.counting
+save xtop.bank0_4 xtop.bank0_5 xtop.bank0_6 xtop.bank0_7 xtop.bank1_4 xtop.bank1_5 xtop.bank1_6 xtop.bank1_7
 
 * FINISH; CHECK at the last count with valid high; unpowered domain for the inrush
 setplot const
@@ -164,6 +184,24 @@ foreach pin trim0 trim1 trim2 trim3 cal_ok
   let pin_k = pin_k + 1
 end
 
+* the kept edge bits, which reach no pin, must stay near their rails too
+compose edge_expect values 1 0 1 0 0 1 0 1
+let edge_errors = 0
+let edge_k = 0
+foreach node xtop.bank0_4 xtop.bank0_5 xtop.bank0_6 xtop.bank0_7 xtop.bank1_4 xtop.bank1_5 xtop.bank1_6 xtop.bank1_7
+  let m_low = unset
+  let m_high = unset
+  meas tran m_low min v($node) from=0 to=$&stop
+  meas tran m_high max v($node) from=0 to=$&stop
+  let measure_failures = measure_failures + (m_low eq unset) + (m_high eq unset)
+  if edge_expect[edge_k] eq 1
+    let edge_errors = edge_errors + (m_low lt high_limit)
+  else
+    let edge_errors = edge_errors + (m_high gt low_limit)
+  end
+  let edge_k = edge_k + 1
+end
+
 * ready and the flags must not rise
 let rises = 0
 let peak_mv = 0
@@ -178,7 +216,7 @@ foreach pin ready droop over
 end
 
 * the forced states must be there at the start, or the case proves nothing
-let flop_expect = vector(10)
+let flop_expect = vector(12)
 let flop_expect[0] = floor(case_s/8) - 2*floor(case_s/16)
 let flop_expect[1] = floor(case_s/4) - 2*floor(case_s/8)
 let flop_expect[2] = floor(case_s/2) - 2*floor(case_s/4)
@@ -189,9 +227,11 @@ let flop_expect[6] = floor(case_c/2) - 2*floor(case_c/4)
 let flop_expect[7] = case_c - 2*floor(case_c/2)
 let flop_expect[8] = case_v
 let flop_expect[9] = case_r
+let flop_expect[10] = case_p
+let flop_expect[11] = case_p
 let flop_k = 0
 let force_errors = 0
-foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0 xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0 xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready
+foreach node xtop.xlogic.xctrl.state_3 xtop.xlogic.xctrl.state_2 xtop.xlogic.xctrl.state_1 xtop.xlogic.xctrl.state_0 xtop.xlogic.xctrl.count_3 xtop.xlogic.xctrl.count_2 xtop.xlogic.xctrl.count_1 xtop.xlogic.xctrl.count_0 xtop.xlogic.xctrl.valid xtop.xlogic.xctrl.ready xtop.xlogic.xrecover.caught xtop.xlogic.xrecover.counting
   let start = v($node)[0]
   if flop_expect[flop_k] eq 1
     let force_errors = force_errors + (start lt high_limit)
@@ -220,9 +260,10 @@ if case_p eq 0
   let charge_ns = (m_charge - m_pd_fall)*1e9
 end
 
-let errors = trim_errors + cal_ok_errors + rises + force_errors + measure_failures
+let errors = trim_errors + cal_ok_errors + edge_errors + rises + force_errors + measure_failures
 echo "trim_errors = $&trim_errors"
 echo "cal_ok_errors = $&cal_ok_errors"
+echo "edge_errors = $&edge_errors"
 echo "rises = $&rises"
 echo "force_errors = $&force_errors"
 echo "measure_failures = $&measure_failures"

@@ -8,7 +8,13 @@ Xdrv_rst rst_n rst_src vbench 0 sg13g2_buf_1
 Xdrv_pd pd pd_src vbench 0 sg13g2_buf_1
 Xdrv_cal cal_start cal_src vbench 0 sg13g2_buf_1
 
-Xtop vdd 0 clk rst_n pd cal_start
+* modes at their defaults, sense 00 and recover low
+Vmodes modes_src 0 0
+Xdrv_sense0 sense0 modes_src vbench 0 sg13g2_buf_1
+Xdrv_sense1 sense1 modes_src vbench 0 sg13g2_buf_1
+Xdrv_recover recover modes_src vbench 0 sg13g2_buf_1
+
+Xtop vdd 0 clk rst_n pd cal_start sense0 sense1 recover
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
 + droop over ready cal_ok trim0 trim1 trim2 trim3 rds_top
 
