@@ -1,4 +1,4 @@
-* Smallest droop that moves the code (therm3, the cell on tap 7), after the trim search and at code 8
+* Smallest droop that moves the code (therm3, the cell on tap 7) after the trim search and at code 8, and the fine trips
 
 .include $ROOT/benches/core_load.inc
 
@@ -7,78 +7,80 @@
 Vrail rail 0 PWL(0 {vdd} {step_at} {vdd} {step_at+edge} {vdd-step_size})
 Rrail rail vdd 1
 
+* fine trip codes, lo + fine_step and hi - fine_step of the window, as the controller applies them
+.param fine_step=1
+.csparam fine_code_step = {fine_step}
+
 .control
 save vdd qb3 qb4 therm3
 .include $ROOT/benches/trim_search.inc
 
-* bisection over the droop size to 1 mV, trimmed code first, then code 8
+* fine codes
 setplot const
-let result = vector(2)
+let fine_droop_code = trim_lo + fine_code_step
+let fine_over_code = trim_hi - fine_code_step
+let fine_code = 0
+let fine_weight = 2^vector(4)
+let fine_bit = vector(4)
+let fine_bit0 = 0
+let fine_bit1 = 0
+let fine_bit2 = 0
+let fine_bit3 = 0
+
+* smallest step to 1 mV, one pass for each code
+* pass 0: trimmed code, 1: code 8, 2: fine droop code, 3: fine overshoot code (a rising step on therm4)
+let result = vector(4)
 let pass = 0
 let low = 0
 let high = 0
-let size = 0
-let moved = 0
-let rest_high = 0
-let stop_at = 0
-alterparam step_at = 20n
-while pass lt 2
+let low_known = 0
+let high_known = 0
+let search_over = 0
+let search_temp = -300
+while pass lt 4
   if pass eq 1
     alterparam trim_b0 = 0
     alterparam trim_b1 = 0
     alterparam trim_b2 = 0
     alterparam trim_b3 = 1
   end
+  if (pass ge 2) and trim_accepted
+    if pass eq 2
+      let const.fine_code = fine_droop_code
+    else
+      let const.fine_code = fine_over_code
+    end
+    let const.fine_bit = floor(fine_code/fine_weight) - 2*floor(fine_code/(2*fine_weight))
+    let const.fine_bit0 = fine_bit[0]
+    let const.fine_bit1 = fine_bit[1]
+    let const.fine_bit2 = fine_bit[2]
+    let const.fine_bit3 = fine_bit[3]
+    alterparam trim_b0 = $&fine_bit0
+    alterparam trim_b1 = $&fine_bit1
+    alterparam trim_b2 = $&fine_bit2
+    alterparam trim_b3 = $&fine_bit3
+  end
 
-  * 125 mV first, and 250 mV only when 125 mV does not move the code
-  let const.low = 0
-  let const.high = 0.25
-  let const.size = 0.125
-  while (high - low) gt 1m
-    alterparam step_size = $&size
-    reset
-    * A trial stops once the flag passes 0.6 V, half the rest supply, which is above half of any
-    * drooped supply. So a trial that stops has moved the code, and only those that do not run on.
-    save vdd therm3
-    stop when therm3 > 0.6
-    tran 1n 170n
-    let const.stop_at = time[length(time) - 1]
-    let const.rest_high = stop_at lt 20n
-    if not rest_high
-      meas tran rest_vdd find v(vdd) at=18n
-      meas tran rest_droop find v(therm3) at=18n
-      let const.rest_high = rest_droop gt rest_vdd/2
-    end
-    if stop_at lt 169.999n
-      let const.moved = 1
-    else
-      meas tran max_droop max v(therm3) from=20n to=170n
-      meas tran end_vdd find v(vdd) at=170n
-      let const.moved = max_droop gt end_vdd/2
-    end
-    delete all
+  * The droop passes search 0 to 250 mV from 125 mV. The fine passes start between 16 and 48 mV,
+  * where one to two trim steps of margin put the trip, and widen that range only if they must.
+  let const.search_over = pass eq 3
+  let const.high_known = 0
+  if pass lt 2
+    let const.low = 0
+    let const.high = 0.25
+    let const.low_known = 1
+  else
+    let const.low = 16m
+    let const.high = 48m
+    let const.low_known = 0
+  end
 
-    * a flag at rest gives no droop size
-    if rest_high
-      echo "tap 7 reads high at rest, pass $&pass"
-      let const.high = -1m
-      let const.low = -1m
-    else
-      if moved
-        let const.high = size
-      else
-        let const.low = size
-      end
-      if (size eq 0.25) and (not moved)
-        echo "code does not move at 250 mV, pass $&pass"
-        let const.low = high
-      end
-    end
-    if (size eq 0.125) and (not moved)
-      let const.size = 0.25
-    else
-      let const.size = (low + high)/2
-    end
+  * the fine codes exist only for an accepted window
+  if (pass lt 2) or trim_accepted
+.include $ROOT/benches/trip_search.inc
+  else
+    echo "window not accepted, no fine code for pass $&pass"
+    let const.high = -1m
   end
   let const.result[pass] = high/1m
   let const.pass = pass + 1
@@ -92,8 +94,14 @@ end
 
 let droop_mv = result[0]
 let pretrim_mv = result[1]
+let fine_droop_mv = result[2]
+let fine_over_mv = result[3]
 echo "droop_mv = $&droop_mv"
 echo "pretrim_mv = $&pretrim_mv"
+echo "fine_droop_code = $&fine_droop_code"
+echo "fine_over_code = $&fine_over_code"
+echo "fine_droop_mv = $&fine_droop_mv"
+echo "fine_over_mv = $&fine_over_mv"
 .endc
 
 .end

@@ -22,10 +22,11 @@ Vcase recover_case 0 {recover_case}
 * The codes tested here do not depend on the trim: the droops of 100 and 150 mV and the rebound of
 * 150 mV are all well past the trips at code 8 (78 to 83 mV before calibration), so the bench runs at
 * code 8 and saves a trim search.
-* ngspice's own tolerance, as in the macro bench, since the checks read pins and edges. With 1e-4 a
-* 200 ns stretch with the clock running took twice as long. At slow that stopped with 'timestep too
-* small' on a trim driver's inner node 5 ns into the droop, and a 1 Tohm shunt at every node cleared it.
-.option reltol=1e-3 rshunt=1e12
+* A looser tolerance than the configuration's 1e-4, since the checks read pins and edges and a 200 ns
+* stretch with the clock running took twice as long at 1e-4. At 1e-3, as in the macro bench, the runs at
+* slow stopped with 'timestep too small' on a trim driver's inner nodes a few ns after a droop edge. A
+* 1 Tohm shunt at every node cleared the first case and 2e-4 the last.
+.option reltol=2e-4 rshunt=1e12
 
 * monitored rail through 1 ohm, 200 ps edges: from rest, or from drooped with drooped at 1, a droop of
 * dip held for held, then a rebound above the rest level for rebound_for
@@ -157,8 +158,8 @@ if (case_k ge 1) and (case_k le 3)
 end
 
 * Rearm: the count starts at 118 of its 123, so without a droop the hold ends about six clocks in, by
-* 200 ns. A 20 ns droop at 30 ns, whose therm3 pulse is over long before, must restart the count and
-* keep droop high to 300 ns.
+* 200 ns. A 20 ns droop at 35 ns, between the clock's edges, whose therm3 pulse is over long before,
+* must restart the count and keep droop high to 300 ns.
 if case_k eq 4
   alterparam forced = 1
   alterparam count_start = 118
@@ -177,7 +178,7 @@ if case_k eq 4
   let const.rearm_errors = rearm_errors + (m_start lt half) + (m_end gt half)
   echo "rearm without a droop: droop at 5 ns $&m_start V, at 195 ns $&m_end V"
 
-  alterparam t0 = 30n
+  alterparam t0 = 35n
   alterparam held = 20n
   reset
   tran 1n 310n
