@@ -184,12 +184,12 @@ are on the pending list with the reason.
      - The power_up bench runs 200 ns from forced states and reads the pins and inner nets.
      - CI time
 
-Review of the retention block
------------------------------
+Review of the retention block and the modes
+-------------------------------------------
 
 The plan for the modes and a second rail got one more review, which found that their always-on cells would
-not fit the power-down row beside the ten kit latches. Its first fix, the drawn retention block, is built. The
-other findings of that review concern the modes and the second rail, which are not built yet.
+not fit the power-down row beside the ten kit latches. Its first fix, the drawn retention block, is built, and
+so are the two modes (M1, M4, M5). The findings that concern the second rail (M3, M6) wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +205,33 @@ other findings of that review concern the modes and the second rail, which are n
        more clamps, input buffers and level shifters comes to about 1.19 uA against 1 uA.
      - serious
      - The kept bits moved from ten kit latches into rds_retain, a drawn block of thick-oxide latches. Its
-       split line measured 0.0016 uA for ten bits, and the macro 0.553 uA in all.
+       split line measured 0.0016 uA for ten bits, and the macro 0.553 uA in all. With eighteen bits, the
+       modes' clamps and three more input buffers the macro measured 0.636 uA, rds_retain 0.003 uA of it.
      - pd_current with its split run (pd_share_retain), retain_leak_one and retain_leak_zero on the extracted
        block
+   * - M1
+     - A fine droop trip taken one code below the centred midpoint still gives 60 to 70 mV, since one code
+       moves the trip by about 20 mV and the centred trip varies with the mismatch of cells 7 and 8.
+     - serious
+     - Each bank keeps the window's edge distances beside its midpoint, and sense 01 and 10 apply lo + 1
+       and hi - 1 (rtl/rds_ctrl.sv). The fine trips measured 24 to 38 mV (droop) and 21 to 43 mV
+       (overshoot) over the corners, and at most 46.9 and 43.0 mV over 1,000 model draws.
+     - sense_trip and sense_over_trip with 30 draws each, sense_ramp, sense_switch, sense_drift and
+       sense_drift_trip, ``make model-fine``
+   * - M4
+     - A hold released only by over at the centred trip lets most real droops hold for the full count, and
+       the plan's figures for the release were wrong.
+     - serious
+     - The hold is 128 clocks after the last rise of therm[3], released early by a rise of over
+       (rtl/rds_recover.sv). The datasheet states the hold and the release in those terms, with the model's
+       release times (0.84 tau held for 150 mV at sense 00).
+     - recover_hold, recover_release and recover_rearm at tt and slow, the logic bench's full count,
+       ``make model-recover-map``
+   * - M5
+     - The planned rows as separate decks would add about 500 CPU minutes to CI.
+     - serious
+     - The fine trips share droop_min's trim search, the ramp run carries the fine ramps and the sense
+       changes, and the recovery rows start from forced states at tt and slow. Each row got a CPU estimate
+       first (doc/design_notes.md). The whole CI run still exceeds its 30 minutes, which signoff/pending
+       lists.
+     - The clean-clone CI time in the README

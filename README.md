@@ -5,6 +5,8 @@ on IHP SG13G2. A slow rhigh ladder, its taps held on cap_cmim capacitors, is rea
 cells whose VDD/2 threshold follows the rail within gate delays. A droop therefore moves the thermometer code
 within nanoseconds, and the code returns to 3 as the taps settle. A small controller wakes the macro after
 power-down and centres a common four-bit trim between the 7/15 and 8/15 taps while the rail is static.
+Beyond the specification, a trip select (sense[1:0]) trades the centred droop or overshoot trip for a fine
+one of at most 50 mV, and an overshoot-recovery mode (recover) holds the droop pin through a held droop.
 
 ```
  vdd ──┬──────────────┬───────────────────────────────────────────┐
@@ -14,22 +16,25 @@ power-down and centres a common four-bit trim between the 7/15 and 8/15 taps whi
        │ top switch   │  pd: string cut, inputs parked            │
        └─ tap[4..10] ─┘            rds_core (drawn)               │
                                                                   ▼
- clk ──► NAND2(clk, pdb) ─┬─► rds_ctrl ──────┐   rds_encoder (on vdd_sw) ──┐
- rst_n, cal_start, pd     │   (on vdd_sw)    ▼                             ▼
+ clk ──► NAND2(clk, pdb) ─┬─► rds_ctrl, rds_recover ──┐   rds_encoder (on vdd_sw) ──┐
+ rst_n, cal_start, pd,    │   (on vdd_sw)             ▼                             ▼
+ sense[1:0], recover      │
                           └─► rds_keep (always on): power-up synchroniser, strobes, kept-trim
                               multiplexer, clamps ──► therm[6:0], code[2:0], droop, over, ready, trim[3:0]
                                     │ strobes, data, resets        ▲ kept bits
                                     ▼                              │
-                              rds_retain (always on, drawn): ten thick-oxide latches ──► cal_ok
+                              rds_retain (always on, drawn): eighteen thick-oxide latches ──► cal_ok
  pd ──► rds_header (thick-oxide PMOS and MOS decoupling) ──► vdd_sw
 ```
 
-rds_ctrl and rds_encoder sit on vdd_sw behind rds_header and lose their state in power-down. The two trim
-banks, the bank select and cal_ok are kept in rds_retain, a drawn block of thick-oxide latches on vdd that
-leaks about 0.2 to 0.8 nA a bit at fast. rds_keep stays on vdd with the synchroniser, the clamped strobes and
-data of those latches and the kept-trim multiplexer, so the pins trim[3:0] show the kept trim, also while a
-calibration runs. A cal_start pulse that begins and ends inside power-down is lost, and one still high at the
-release is served after the wake count.
+rds_ctrl, rds_recover and rds_encoder sit on vdd_sw behind rds_header and lose their state in power-down. The
+two trim banks, each with the two window-edge distances that the trip select needs, the bank select and cal_ok
+are kept in rds_retain, a drawn block of thick-oxide latches on vdd that leaks about 0.2 to 0.9 nA a bit at
+fast. rds_ctrl applies the fine codes of the trip select, and rds_recover holds the droop pin for 128 clocks
+after a droop when recover is high (doc/datasheet.md, Modes). rds_keep stays on vdd with the synchroniser, the
+clamped strobes and data of those latches and the kept-trim multiplexer, so the pins trim[3:0] show the kept
+trim, also while a calibration runs. A cal_start pulse that begins and ends inside power-down is lost, and one
+still high at the release is served after the wake count.
 
 ## Results
 
@@ -111,8 +116,8 @@ failed is on the list of open items in signoff/pending.
 | `make mismatch` | 100 mismatch draws of trim_sweep at tt, outside CI |
 | `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
 | `make logic-test` | The logic bench around the model and the reset test of the synthesised logic, as the logic bench of the sign-off runs them |
-| `make flow` | The OpenROAD flow of rds_ctrl, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
-| `make model-records` | The model bench at tt, then the calibration over 1,000 mismatch draws and the droop map on the model, outside CI |
+| `make flow` | The OpenROAD flow of rds_ctrl, rds_recover, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
+| `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
 
 `.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 57c8679 passed in
 2189 s (36.5 minutes) on 8 cores, over the 30 minutes that it aims at, which signoff/pending lists as ci_time.
@@ -131,7 +136,7 @@ PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, si
 |---|---|
 | xschem/ | Schematics and symbols of rds_bcmp, rds_divider, rds_header and rds_retain with its bit, netlisted by xschem into build/ |
 | spice/ | rds_core, rds_top, rds_logic (the synthesised logic of both domains) and its d_cosim stand-in |
-| rtl/ | rds_ctrl, rds_encoder, rds_keep and rds_logic, which joins them, in SystemVerilog |
+| rtl/ | rds_ctrl, rds_recover, rds_encoder, rds_keep and rds_logic, which joins them, in SystemVerilog |
 | model/ | The real-number model of the core and of the macro, the behavioural model of rds_retain, the model's bench (model/bench.py) and the benches of its records |
 | flow/ | The OpenROAD flow script of the logic, its configuration, constraints and timing of the assembly, and the Liberty of the retention bit that scripts/retain_liberty.py generates |
 | layout/ | The Magic scripts of rds_core and rds_retain, the GDS clean-up, the extraction configuration and the antenna check |

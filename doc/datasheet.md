@@ -24,16 +24,18 @@ the 7/15 and 8/15 taps on request, while the rail is static, and keeps it throug
 | rst_n | in | Asynchronous reset of all logic, active low. Sets the kept trim to 8 and clears cal_ok |
 | pd | in | Power-down, active high. Cuts the cell dividers and the ladder at once |
 | cal_start | in | A rising edge requests a calibration |
+| sense[1:0] | in | Trip select. 00 and 11: centred trips, the specification's behaviour. 01: fine droop trip. 10: fine overshoot trip. Acts only while ready and cal_ok are high |
+| recover | in | Overshoot-recovery mode. Low: the specification's flags. High: droop is held after a droop (Modes) |
 | therm[6:0] | out | therm[i] is high while tap 4+i is above its cell's threshold |
 | code[2:0] | out | Number of ones in therm: 3 at rest, 4 to 7 for droops, 2 to 0 for overshoots |
-| droop | out | therm[3] while ready is high |
+| droop | out | therm[3] while ready is high, or held after a droop while recover is high |
 | over | out | Inverse of therm[4] while ready is high |
 | ready | out | The code is valid. Low in power-down, during wake-up and during calibration |
 | cal_ok | out | The trim in use comes from a completed calibration of the last request |
-| trim[3:0] | out | Trim in use, kept through power-down |
+| trim[3:0] | out | Kept trim of the selected bank, kept through power-down. A fine code of sense 01 or 10 does not show here |
 
 Every output but trim[3:0] and cal_ok reads low in power-down. therm, code, droop and over are asynchronous
-to clk.
+to clk, and so are sense and recover, which may change at any time.
 
 ## Operating conditions
 
@@ -65,8 +67,40 @@ cal_start during the wake count is served after it, and one that begins and ends
 after the trim jumps from 15 back to 0, and it fails safely.
 
 **Power-down.** pd cuts the cells' dividers, parks their inputs and opens the ladder's top switch at once. The
-controller and encoder lose their supply. The two trim banks, the bank select and cal_ok are kept in
-rds_retain, a drawn block of thick-oxide latches on vdd, which rst_n sets to trim 8 with cal_ok low.
+controller, the recovery hold and the encoder lose their supply. The two trim banks with their window-edge
+distances, the bank select and cal_ok are kept in rds_retain, a drawn block of eighteen thick-oxide latches
+on vdd, which rst_n sets to trim 8, distances of 3 and cal_ok low.
+
+## Modes
+
+**Trip select.** A calibration keeps, beside the midpoint m of the valid window, the distances of its lowest
+and highest valid codes lo and hi (m - lo and hi - m, each kept from 2 to 5). With sense 01 the core runs at
+lo + 1, where the cell on tap 7 has only one to two trim steps of margin, so the droop trip falls to about
+25 to 47 mV. With sense 10 it runs at hi - 1 and the overshoot trip falls the same way. The fine code moves
+the other flag's trip up by about as much, so with sense 10 the droop trip can pass the specification's
+130 mV, and with sense 01 the overshoot trip reaches about 170 mV. sense 00 and 11 give the centred trim and
+the specification's trips. The fine code applies only while ready and cal_ok are high, so calibration and
+an uncalibrated macro always run at the centred trim, and trim[3:0] always shows the kept midpoint. A
+change of sense moves the threshold by one to three trim steps within about 100 ns and raises no flag at
+rest. A window narrower than five codes, which needs about twice the specified trim step, would keep a
+distance of 2 where the true one is smaller, and its fine code would then sit on or past the window's
+edge.
+
+**Overshoot recovery.** The taps forget a held droop: after a step the droop pin falls about one ladder time
+constant later while the rail may stay low. With recover high, a rise of therm[3] sets a hold at once
+through a flop clocked by therm[3] itself, and droop stays high until 128 clocks after the last rise of
+therm[3] (2.56 us at 50 MHz, 6.7 us at 19.2 MHz). Each new rise restarts the count. A rise of over releases
+the hold at once, unless therm[3] is high, so a return that the taps see as an overshoot ends it early.
+The hold clears while recover or ready is low, in power-down and at reset. The hold's own clock runs only
+while it holds. A droop longer than the count loses its flag before it ends, since the taps have followed
+the rail by then.
+
+The return that over sees after a droop of dV held for t is about dV(1 - 1.36 e^(-t/tau)), less for the
+tap 8 that over reads, against an overshoot trip of about 88 mV centred or 25 to 45 mV with sense 10. So
+a plain return releases a 150 mV droop only after it was held about 0.84 tau at sense 00 (274 ns at tt) and
+0.2 tau at sense 10, on the model. Shorter droops hold for the whole count, and a rebound above the rest
+level releases any hold within a few ns.
+
 
 ## Results
 

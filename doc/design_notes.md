@@ -251,6 +251,58 @@ vdd=1.08`, then `--corner slow --at temp=105`), so no case became a row of its o
 
 ## Trip select and overshoot recovery
 
+The two modes live in the switched domain and in rds_retain. Each trim bank keeps eight bits, written by
+its one strobe, so a pd edge during a commit leaves the old or the new word whole.
+
+| Bank bits | Content | Reset value |
+|---|---|---|
+| 3:0 | midpoint m, bit 3 inverted | 8 |
+| 5:4 | m - lo - 2, saturated to 0 to 3, bit 4 inverted | distance 3 |
+| 7:6 | hi - m - 2, saturated to 0 to 3, bit 6 inverted | distance 3 |
+
+rds_ctrl takes both raw words and the select and picks the word in use itself, on vdd_sw, so the always-on
+multiplexer in rds_keep stays at the four trim bits of the pins. With ready and cal_ok high, sense 01 puts
+lo + j on the core and sense 10 hi - j, clamped into 0 to 15, with j = 1. We took j from the measured
+margins: at lo + 1 cell 7 keeps one to two trim steps, which gave fine trips of 21 to 43 mV over the
+corners and 22 to 47 mV over 1,000 model draws, where j = 2 would have reached about 60 mV (below). Calibration,
+sweeps, ready low and cal_ok low keep the centred code. A window narrower than five codes would store a
+distance of 2 where the true one is smaller, and its fine code would sit on or past the window's edge. Such
+a window needs a trim step about twice the specified one, so we kept the planned encoding, and the logic
+bench runs the window 9 to 9.
+
+rds_recover is a synthesised block of 51 cells, 12 flops and a clock-gate latch on vdd_sw. The kit has no
+usable flop with both set and reset (dfrbp and dfrbpq reset only, sdfbbp_1 is dont_use), so the set and the
+early release come through clock edges. A flop clocked by therm[3] with its input tied high catches a rise
+of any length, and a flop clocked by qb4 catches the rise of over and is held clear while therm[3] is high,
+which makes a set win. A two-flop synchroniser on the block's own gated clock takes the catch, reloads the
+count and clears the catch. hold falls on the 128th clock after the last rise. The encoder's droop gate
+became droop_n = ~((therm3 | hold) & ready), one gate in the detection path and nothing clocked.
+
+| Register | Clock | Cleared by | Role |
+|---|---|---|---|
+| caught | rise of therm3 | recover, ready or rst_n low, or seen[1] | the set, until the count takes it |
+| released | rise of qb4 | recover, ready or rst_n low, or therm3 high | the early release |
+| seen[1:0] | gated clock | as caught, or released | synchroniser of caught |
+| counting, count[6:0] | gated clock | as seen | the 128 clocks |
+
+- **Merged rises.** A rise of therm[3] that comes while caught is held clear, from the second to the fourth
+  clock after the rise being taken, merges with it, so that the hold can end up to three clocks short of
+  128 clocks after that rise. We left it, since the droop that caused it is still flagged by therm[3] itself
+  and the hold only sets the end of a long droop.
+- **Long droops.** The count starts at the single rise of therm[3], so a droop longer than 128 clocks loses
+  its flag before the rail returns, 443 ns before the end of a 3 us droop on the model at 50 MHz, because the
+  taps have followed the rail by then and therm[3] does not rise again. That is the plan's behaviour, and the
+  datasheet says so.
+- **Timing of the modes.** sense goes straight to the core's trim and is bounded like the other asynchronous
+  pins. In the assembled timing the paths from the bank words and the select through the fine codes to the
+  core's trim get two clocks, since rds_ctrl uses them only while ready is high, two clocks after the select
+  strobe opens. With one clock they missed by 0.02 ns behind the retention latch. The rises of therm3 and qb4
+  are clocks of their own in rds_recover's constraints, bounded to the droop pin within 3 ns.
+- **Retention block at eighteen bits.** The block grew to 176.4 x 8.12 um with 252 sg13_hv devices and
+  passes its DRC, LVS and LEF checks. The longer data lines (176 um of metal3) raised a bit's d capacitance
+  from 26 to 45 fF, and the worst write at slow from 5.32 to 7.22 ns, on the select bit, which the bench now
+  loads with four multiplexer inputs (`signoff run signoff/rds_retain.toml` on the working tree of 1701c44).
+
 ### CPU estimates before the rows
 
 We estimated each new row's CPU time before writing it, from the CPU times of the clean-clone CI run of
@@ -268,6 +320,97 @@ estimate assumes the shared run that architecture.md plans (M5).
 That is about 61 CPU minutes, against about 14 that the 30-minute aim leaves (architecture.md, CI time).
 The run is already over its aim because of the whole-macro bench alone, so these rows lengthen the CI run
 only where their CPU time no longer fits beside that one run.
+
+### Fine trips, ramps and drift
+
+The fine trips share droop_min's run. After the trim search the deck runs four searches: the trimmed code,
+code 8, the fine droop code lo + 1 with a falling step read on therm3, and the fine overshoot code hi - 1
+with a rising step read on therm4. The search itself is benches/trip_search.inc, which sense_drift uses
+too. A fine search starts at 32 mV in a range of 16 to 48 mV, where one to two trim steps of margin put
+the trip, and tests an edge of that range only when it ends there, so it takes five trials to 1 mV. The
+droop passes keep their range of 0 to 250 mV from 125 mV and now test 250 mV last, which gives the same
+figure. Without an accepted window the fine figures are -1, which fails their rows. These are the figures
+of `signoff sim signoff/rds.toml droop_min` at each corner, at 1.2 V.
+
+| Corner | Window | Trim | droop_mv | Fine droop code, trip | Fine overshoot code, trip |
+|---|---|---|---|---|---|
+| tt | 5 to 11 | 8 | 80.1 mV | 6, 37 mV | 10, 42 mV |
+| slow | 5 to 12 | 8 | 78.1 mV | 6, 35 mV | 11, 21 mV |
+| fast | 4 to 11 | 7 | 63.5 mV | 5, 24 mV | 10, 39 mV |
+| sf | 5 to 11 | 8 | 81.1 mV | 6, 38 mV | 10, 41 mV |
+| fs | 5 to 11 | 8 | 80.1 mV | 6, 38 mV | 10, 43 mV |
+
+Over the 30 mismatch draws at tt (`--samples 30`) min_droop_mismatch kept its 64.5 to 89.8 mV, the fine
+droop trip ran from 23 to 42 mV and the fine overshoot trip from 23 to 44 mV. Every draw's window was
+accepted, with lo from 4 to 6 and hi 11 or 12.
+
+The ramp run goes on after its ramp, whose flags figure is computed as before. With the fine droop code
+the rail starts at 1.32 V and falls to 1.08 V at 10 mV/us, and with the fine overshoot code it rises from
+1.08 V to 1.32 V. Each code runs only its risky direction. At lo + 1 only cell 7 sits within two steps of
+its tap, and only a falling rail, where the taps lag above their share, moves tap 7 toward its threshold.
+A rising rail moves it away, and cell 8 then has more margin than in the centred ramp. The overshoot code
+mirrors this. Then, at rest at the trim point, the trim drivers' pulse sources take the code from centred
+to lo + 1, centred, hi - 1 and centred, each held 1 us, ten time constants of the VDD/2 node at its
+slowest crossing. No flag rose in any of these at any corner.
+
+sense_drift runs the trim search at 27 C and then, at -20 C and 105 C, reads the flags at rest with the
+centred and both fine codes and searches both fine trips again. ngspice goes back to the deck's
+temperature at every reset, so the deck sets `option temp` after each one. The core reads ratios, so a
+rhigh bar and a diode-connected NMOS on the bench supply show that the change reaches both models.
+
+| Temperature | Window | Probe bar | Probe NMOS | Flags at rest | Fine droop, overshoot trip |
+|---|---|---|---|---|---|
+| 27 C | 5 to 11 | 16.33 kOhm | 15.59 uA | | 37, 42 mV |
+| -20 C | 5 to 11 | 18.17 kOhm | 18.92 uA | 0 | 37, 43 mV |
+| 105 C | 5 to 11 | 13.61 kOhm | 11.52 uA | 0 | 40, 41 mV |
+
+We keep the fine step at one code. The fine trips lie between 21 and 43 mV at the corners and between 23
+and 44 mV over the 30 draws, and the ramps, the sense changes and the temperature moves raised no flag.
+One code more would add about 21 mV (80.1 mV at code 8 against 37 mV at code 6 at tt) and put most fine
+trips over the 50 mV of the rows, while lo itself leaves cell 7 less than one step from its tap at rest.
+
+The measured CPU times came out above the estimates for droop_min. Every bisection trial pays an operating
+point of about 680 iterations, over half of the trial, and nodesets on the outputs, other gmin and source
+stepping settings and a transient without reset did not shorten it. One droop_min run at tt took 72 CPU
+seconds before and 116 to 128 after, 117 to 155 at the other corners, and one ramp run 132 before
+and 258 after (215 to 290 at the other corners). sense_drift took about 205. Over the 35 droop_min runs,
+the 5 ramp runs and the one drift run that is about 43 CPU minutes more at these speeds, against the 33 of
+the estimate above for the same rows. Those runs used the core fixture of 1701c44. With that of 0ab998a,
+which carries the eighteen-bit block and rds_keep's new clamps, the whole ramp run took 376 CPU seconds at tt, and
+droop_min and sense_drift, which use the lighter core load, took 132 and 224 with the same figures.
+
+### Recovery rows
+
+benches/recover.sp runs the extracted core, the encoder, rds_keep, the extracted rds_retain and
+rds_recover's synthesised netlist at transistor level, with recover high and rds_recover on its own
+50 MHz clock. Each case is a run of its own (recover_case 0 to 4) at tt and slow, at code 8, since its
+droops of 100 and 150 mV and its 150 mV rebound lie well past the trips before calibration (78 to 83 mV).
+
+| Case | What it runs | What it checks |
+|---|---|---|
+| 0, hold | A 150 mV droop from rest for 1.3 time constants, then from the drooped rail with the count forced to 94, where 2 us brings it | droop high throughout both parts, therm[3] fallen in the first |
+| 1 to 3, release | A 100 mV droop held 100 ns, and 150 mV droops held 0.5 and 1.5 time constants, each followed by a 150 mV rebound | droop high until over rises, then falling within 20 ns |
+| 4, rearm | The count forced to 118 of 123, once without a droop and once with a 20 ns droop at 35 ns | the forced hold ends by 200 ns without a droop and lasts to 300 ns with one |
+
+The count between the two parts of the hold is the logic bench's, which holds the full 128 clocks, and
+the plan's rows ask for exactly that split.
+
+- **Cost of the clocked logic.** The first form of the bench ran the hold as one 2.07 us transient at the
+  configuration's reltol of 1e-4. A 200 ns stretch of it with the clock running took 283 s and the same
+  stretch with the clock parked 85 s, so the whole hold would have taken about 47 minutes a corner. The
+  hold now runs in the two parts above, and the bench runs at reltol 2e-4, which took about half the time
+  of 1e-4 on the clocked stretch.
+- **Flops left to the operating point.** With only the count forced, the operating point put the catch flop
+  high, the hold ran from time zero, and the rearm check of a forced hold that must end failed. Every flop
+  of rds_recover is now forced, to its reset value where the case needs no other.
+- **Timestep too small at slow.** At reltol 1e-3, as in the macro bench, the runs at slow stopped with
+  'timestep too small' on a trim driver's inner nodes a few ns after a droop edge. A 1 Tohm shunt at every
+  node cleared the hold case and reltol 2e-4 the rearm case, so the bench runs with both.
+- **Vectors across transients.** A result kept with `let const.half` was not there after the next
+  transient, since a const vector must exist before such a `let` can set it. The check that used it then
+  failed as an invalid expression and left the error count at 0, which signoff would have voided as an
+  ngspice error. Every vector that a later transient reads is now made in the const plot first. The case
+  number is rounded, since `@vcase[dc]` gave a value that failed `le 3` for case 3.
 
 ## Droop from the low end of the range
 
