@@ -10,6 +10,11 @@
 * trim steps, where a cell output switches slowly. 1e-16 cleared every case we met.
 .option chgtol=1e-16
 
+* With the encoder's new droop gate the operating point failed at some corners, with 'timestep too
+* small' on a trim driver's inner node, where it had converged before. A 1 Tohm shunt at every node,
+* about 1 pA at the rail, cleared each case and moved the delay of core_step at slow by 0.2 ps.
+.option rshunt=1e12
+
 * The core takes the bench's trim directly, so each transient starts from the code under test.
 * The trim clamps of the always-on block are held at code 0 and drive no load.
 Xcore vdd 0 pd trim0 trim1 trim2 trim3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 rds_core

@@ -24,9 +24,9 @@ Vcase recover_case 0 {recover_case}
 * code 8 and saves a trim search.
 * A looser tolerance than the configuration's 1e-4, since the checks read pins and edges and a 200 ns
 * stretch with the clock running took twice as long at 1e-4. At 1e-3, as in the macro bench, the runs at
-* slow stopped with 'timestep too small' on a trim driver's inner nodes a few ns after a droop edge. A
-* 1 Tohm shunt at every node cleared the first case and 2e-4 the last.
-.option reltol=2e-4 rshunt=1e12
+* slow stopped with 'timestep too small' on a trim driver's inner nodes a few ns after a droop edge. The
+* fixture's 1 Tohm shunt at every node cleared the first case and 2e-4 the last.
+.option reltol=2e-4
 
 * monitored rail through 1 ohm, 200 ps edges: from rest, or from drooped with drooped at 1, a droop of
 * dip held for held, then a rebound above the rest level for rebound_for

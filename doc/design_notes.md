@@ -395,6 +395,14 @@ droops of 100 and 150 mV and its 150 mV rebound lie well past the trips before c
 The count between the two parts of the hold is the logic bench's, which holds the full 128 clocks, and
 the plan's rows ask for exactly that split.
 
+Every case met its rows at tt and slow (`signoff sim signoff/rds.toml recover --corner tt,slow --at
+recover_case=0,1,2,3,4 -j 6` on the deck of c168f28): no hold error, no rearm error, and droop fell 0.21,
+0.22 and 0.25 ns after over at tt and 0.31, 0.35 and 0.42 ns at slow in the three release cases. The ten
+runs took 2,857 s at tt and 4,515 s at slow, six at a time on a shared machine, so about 123 CPU minutes
+against the 28 of the estimate. The longest was the 1.5-tau release at slow, 1,487 s. The estimate had
+assumed one trim search and the configuration's run cost per device, where each case now pays its own
+operating point of the whole fixture and the clocked counter costs about three times the parked one.
+
 - **Cost of the clocked logic.** The first form of the bench ran the hold as one 2.07 us transient at the
   configuration's reltol of 1e-4. A 200 ns stretch of it with the clock running took 283 s and the same
   stretch with the clock parked 85 s, so the whole hold would have taken about 47 minutes a corner. The
