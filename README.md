@@ -48,17 +48,17 @@ The whole-macro benches (macro, wakeup) co-simulate the RTL of all three logic b
 buffers, with rds_retain at transistor level beside them. The cell benches (bcmp_track, trim_sweep, noise)
 simulate the schematic cell alone, and the retain bench the extracted rds_retain alone. The model bench fits
 the real-number model at each corner to the schematic cell and the extracted core and compares its delay with
-the extracted core's. The figures below come from the clean-clone CI run of 57c8679 (`.ci/run` on a fresh
-clone of that commit with an empty HOME, CI exit 0, all three configurations SIGNOFF PASS), unless the last
-column names another run. Every figure that the run of 57e74d3 also had came out the same, except those of
-pd_current, power_up_dip at fast and flow_hold, which the retention block moved. Rows at every corner give
-tt, slow, fast, sf and fs in that order, and the others are at tt unless the row says otherwise.
+the extracted core's. The figures below come from the clean-clone CI run of 57c8679 (`.ci/run` on a fresh clone of that commit
+with an empty HOME, CI exit 0, all three configurations SIGNOFF PASS), unless the last column names another
+run. The rows that the modes, the eighteen-bit block and rds_recover added or moved name the clean-clone CI
+run of c168f28, which failed (see below), or the `signoff sim` runs after it. Rows at every corner give tt,
+slow, fast, sf and fs in that order, and the others are at tt unless the row says otherwise.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns, extracted | CI run |
-| detect_delay | at most 10 ns | 2.49, 3.73, 1.66, 2.36, 2.63 ns, extracted | CI run |
-| flag_hold, fast | at least 100 ns | 309 ns, extracted | CI run |
+| core_delay, drawn core, 1.2 V to 1.0 V | at most 10 ns | 2.11, 3.20, 1.39, 1.99, 2.23 ns, extracted | `signoff sim signoff/rds_core.toml core_step` at b09a740 |
+| detect_delay | at most 10 ns | 2.52, 3.76, 1.69, 2.39, 2.66 ns, extracted | CI run of c168f28, sf from b09a740 |
+| flag_hold, fast | at least 100 ns | 309 ns, extracted | CI run of c168f28 |
 | min_droop, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV, extracted | CI run |
 | min_droop_mismatch, 30 draws at tt | at most 130 mV | 64.5 to 89.8 mV over the draws | CI run |
 | min_droop_pretrim, at code 8 | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | CI run |
@@ -67,24 +67,34 @@ tt, slow, fast, sf and fs in that order, and the others are at tt unless the row
 | calibration_accepted | 1 | 1 at every corner | CI run |
 | detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns, extracted | CI run |
 | function_corners | 0 errors | 0 at every corner | CI run |
-| pd_current, fast | at most 1 uA | 0.553 uA (rds_keep 0.367, core 0.132, inputs 0.049, rds_retain 0.002, header 0.002) | CI run, with its split run |
-| power_up, slow and fast | 0 errors | 0 and 0 | CI run |
-| power_up_charge, slow | at most 20 ns | 15.3 ns | CI run |
-| power_up_dip, slow and fast | at most 10 mV | 0.60 and 2.01 mV | CI run |
+| pd_current, fast | at most 1 uA | 0.636 uA (rds_keep 0.414, core 0.133, inputs 0.084, rds_retain 0.003, header 0.002) | CI run of c168f28, split from `signoff sim` at 0ab998a |
+| power_up, slow and fast | 0 errors | 0 and 0 | CI run of c168f28 |
+| power_up_charge, slow | at most 20 ns | 17.1 ns | CI run of c168f28 |
+| power_up_dip, slow and fast | at most 10 mV | 0.68 and 2.02 mV | CI run of c168f28 |
 | wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | CI run |
 | wake_code, slow | 0 errors | 0 | CI run |
 | function_typ, whole macro | 0 errors | 0, trim 8, cal_ok high, ready 3.24 us after pd fell | CI run |
 | model_agreement, delay error | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33%, model against extracted | CI run |
 | model_tau, fitted time constant | 165 to 500 ns | 326, 493, 187, 362, 273 ns, model fitted to extracted | CI run |
-| logic_bench | 0 failures | 0 of 14267 checks, RTL around the model and rds_retain's model | CI run |
-| logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run |
-| flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run |
-| flow_setup, slow and fast, 5% derate | at least 0 ns | 0.349 ns | CI run |
-| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.050 ns | CI run |
-| retain_write, rds_retain alone | at most 20 ns | 2.71, 5.32, 1.92, 3.55, 3.86 ns, extracted | CI run |
-| retain_hold, rds_retain alone | 0 errors | 0 at every corner, extracted | CI run |
-| retain_leak_one and retain_leak_zero, fast | printed, aim 2 nA a bit | 0.82 and 0.20 nA a bit, extracted | CI run |
-| antenna, both drawn blocks | 0 violations | 0 and 0 | CI run, `make antenna` |
+| logic_bench | 0 failures | 0 of 21545 checks, RTL around the model and rds_retain's model | CI run of c168f28 |
+| logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run of c168f28 |
+| flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run of c168f28 |
+| flow_setup, slow and fast, 5% derate | at least 0 ns | 0.327 ns | CI run of c168f28 |
+| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.051 ns | CI run of c168f28 |
+| retain_write, rds_retain alone | at most 20 ns | 3.74, 7.22, 2.62, 4.81, 5.27 ns, extracted, eighteen bits | CI run of c168f28 |
+| retain_hold, rds_retain alone | 0 errors | 0 at every corner, extracted | CI run of c168f28 |
+| retain_leak_one and retain_leak_zero, fast | printed, aim 2 nA a bit | 0.86 and 0.20 nA a bit, extracted | CI run of c168f28 |
+| antenna, both drawn blocks | 0 violations | 0 and 0 | CI run of c168f28, `make antenna` |
+| sense_trip, sense 01, 1.2 V | at most 50 mV | 37, 35, 24, 38, 38 mV at codes lo + 1, extracted | CI run of c168f28 |
+| sense_trip_mismatch, 30 draws at tt | at most 50 mV | 23 to 42 mV over the draws | CI run of c168f28 |
+| sense_over_trip, sense 10, 1.2 V | at most 50 mV | 42, 21, 39, 41, 43 mV at codes hi - 1, extracted | CI run of c168f28 |
+| sense_over_trip_mismatch, 30 draws at tt | at most 50 mV | 23 to 44 mV over the draws | CI run of c168f28 |
+| sense_ramp and sense_switch | 0 flags | 0 at every corner | CI run of c168f28, slow from b09a740 |
+| sense_drift, sense_drift_trip, sense_drift_over_trip, tt | 0 flags, at most 50 mV | 0, 40 mV, 43 mV at -20 and 105 C after a calibration at 27 C | CI run of c168f28 |
+| recover_hold, tt and slow | 0 errors | 0 and 0 | `signoff sim ... recover --corner tt,slow` on the deck of c168f28 |
+| recover_release, tt and slow | at most 20 ns | 0.25 and 0.42 ns, worst of three droops | `signoff sim ... recover --corner tt,slow` on the deck of c168f28 |
+| recover_rearm, tt and slow | 0 errors | 0 and 0 | `signoff sim ... recover --corner tt,slow` on the deck of c168f28 |
+| fine trips over 1,000 draws, model | printed | droop 26.4 to 46.9 mV, overshoot 22.5 to 43.0 mV | `make model-fine` on the working tree of 1701c44 with the modes' logic |
 | threshold_noise, an estimate from .noise | printed | 232, 203, 297, 198, 276 uV rms, schematic | CI run |
 | code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | CI run, tt |
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |

@@ -112,9 +112,9 @@ with five figures give them in that order.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Detection delay, 1.2 V to 1.0 V step to the droop pin | at most 10 ns | 2.49, 3.73, 1.66, 2.36, 2.63 ns | extracted core, transistor logic |
+| Detection delay, 1.2 V to 1.0 V step to the droop pin | at most 10 ns | 2.52, 3.76, 1.69, 2.39, 2.66 ns | extracted core, transistor logic, CI run of c168f28 |
 | Detection delay, 1.08 V to 0.9 V step | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns | extracted core, transistor logic |
-| Delay of the drawn core alone to its droop bit | at most 10 ns | 2.12, 3.22, 1.40, 2.00, 2.24 ns | extracted core |
+| Delay of the drawn core alone to its droop bit | at most 10 ns | 2.11, 3.20, 1.39, 1.99, 2.23 ns | extracted core, `signoff sim` at b09a740 |
 | Smallest droop that moves the code, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV | extracted core |
 | The same, 30 mismatch draws at tt | at most 130 mV | 64.5 to 89.8 mV | extracted core |
 | The same, before calibration (code 8) | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | extracted core |
@@ -125,9 +125,19 @@ with five figures give them in that order.
 | Code after droop and overshoot steps | 0 errors | 0 at every corner | extracted core |
 | Whole macro with its controller, tt | 0 errors | 0, trim 8, cal_ok high | extracted core, co-simulated RTL |
 | Wake-up to ready with a correct code, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz), 0 code errors | extracted core, co-simulated RTL |
-| Power-up from forced bad states, slow and fast | 0 errors | 0 | extracted core and rds_retain, transistor logic |
-| Switched supply charge time, slow | at most 20 ns | 15.3 ns | transistor logic |
-| Rail dip at power-up through 1 ohm | at most 10 mV | 0.60 mV slow, 2.01 mV fast | transistor logic, extracted rds_retain |
+| Power-up from forced bad states, slow and fast | 0 errors | 0 | extracted core and rds_retain, transistor logic, CI run of c168f28 |
+| Switched supply charge time, slow | at most 20 ns | 17.1 ns | transistor logic, CI run of c168f28 |
+| Rail dip at power-up through 1 ohm | at most 10 mV | 0.68 mV slow, 2.02 mV fast | transistor logic, extracted rds_retain, CI run of c168f28 |
+| Fine droop trip, sense 01, 1.2 V | at most 50 mV | 37, 35, 24, 38, 38 mV | extracted core, CI run of c168f28 |
+| The same, 30 mismatch draws at tt | at most 50 mV | 23 to 42 mV | extracted core, CI run of c168f28 |
+| Fine overshoot trip, sense 10, 1.2 V | at most 50 mV | 42, 21, 39, 41, 43 mV | extracted core, CI run of c168f28 |
+| The same, 30 mismatch draws at tt | at most 50 mV | 23 to 44 mV | extracted core, CI run of c168f28 |
+| Fine trips, 1,000 mismatch draws | printed | droop 26.4 to 46.9 mV, overshoot 22.5 to 43.0 mV | model, `make model-fine` |
+| Flags in the 10 mV/us ramp at the fine codes, and when sense changes at rest | 0 | 0 at every corner | extracted core, CI run of c168f28 and `signoff sim` at b09a740 (slow) |
+| Fine trips at -20 C and 105 C after a calibration at 27 C, tt | at most 50 mV, no flag | 40 and 43 mV, 0 flags | extracted core, CI run of c168f28 |
+| Recovery hold, 150 mV droop held 2 us, tt and slow | 0 errors | 0 | extracted core, transistor logic, `signoff sim` on the deck of c168f28 |
+| Recovery release, droop pin after over rises, tt and slow | at most 20 ns | 0.25 and 0.42 ns | extracted core, transistor logic, `signoff sim` on the deck of c168f28 |
+| Recovery rearm by a second droop, tt and slow | 0 errors | 0 | extracted core, transistor logic, `signoff sim` on the deck of c168f28 |
 | Trim step, largest | printed | 10.6, 9.6, 11.5, 9.5, 9.4 mV | schematic cell |
 | Trim span, code 0 to 15 | printed | 157, 142, 155, 142, 137 mV | schematic cell |
 | Threshold offset at code 8 | printed | -2.1, -3.1, 1.0, -1.8, -3.3 mV | schematic cell |
@@ -136,13 +146,13 @@ with five figures give them in that order.
 | Threshold noise, rms | printed, an estimate | 232, 203, 297, 198, 276 uV | schematic cell, `.noise` |
 | Model against transistors, detection delay | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33% | model against extracted core |
 | Ladder time constant fitted by the model | 165 to 500 ns | 326, 493, 187, 362, 273 ns | model fitted to extracted core |
-| Logic bench around the model | 0 failures | 0 of 14267 checks | RTL with the model |
-| Kept bits, strobe open to a written bit | at most 20 ns | 2.71, 5.32, 1.92, 3.55, 3.86 ns | extracted rds_retain |
+| Logic bench around the model | 0 failures | 0 of 21545 checks | RTL with the model, CI run of c168f28 |
+| Kept bits, strobe open to a written bit | at most 20 ns | 3.74, 7.22, 2.62, 4.81, 5.27 ns | extracted rds_retain, CI run of c168f28 |
 | Kept bits through a droop to 0.9 V and a 300 mV step | 0 errors | 0 at every corner | extracted rds_retain |
 | Reset test of the synthesised logic | 0 unknown outputs | 0 | synthesised netlists |
 | Routed logic, DRC, antenna and electrical violations | 0 | 0 | OpenROAD flow, kit DRC |
-| Routed logic, worst setup slack, slow and fast, 5% derate | at least 0 | 0.349 ns | OpenROAD flow and OpenSTA |
-| Routed logic, worst hold slack, slow and fast, 5% derate | at least 0 | 0.050 ns | OpenROAD flow and OpenSTA |
+| Routed logic, worst setup slack, slow and fast, 5% derate | at least 0 | 0.327 ns | OpenROAD flow and OpenSTA, CI run of c168f28 |
+| Routed logic, worst hold slack, slow and fast, 5% derate | at least 0 | 0.051 ns | OpenROAD flow and OpenSTA, CI run of c168f28 |
 
 A droop must last long enough for the cell to decide. On the model at tt and code 8, with 200 ps edges, a
 droop of 80 mV is flagged once it lasts 37.9 ns, 100 mV after 9.0 ns, 200 mV after 2.2 ns and 400 mV after
@@ -157,8 +167,8 @@ from 1 kHz to 10 GHz, by the DC gain from the tap.
 | Condition | Current | Run |
 |---|---|---|
 | Active, tt, 1.2 V, 27 C | 41.4 uA, analog core | CI, extracted |
-| Power-down, fast, 1.32 V, 105 C, clk at 50 MHz | 0.553 uA (rds_keep 0.367, core 0.132, input buffers 0.049, rds_retain 0.002, header 0.002), macro and logic | CI, extracted core and rds_retain, transistor-level logic |
-| Kept bits alone, fast, power-down state | 0.82 nA a bit storing 1, 0.20 nA storing 0 | CI, extracted rds_retain |
+| Power-down, fast, 1.32 V, 105 C, clk at 50 MHz | 0.636 uA (rds_keep 0.414, core 0.133, input buffers 0.084, rds_retain 0.003, header 0.002), macro and logic | CI run of c168f28, split from `signoff sim` at 0ab998a, extracted core and rds_retain, transistor-level logic |
+| Kept bits alone, fast, power-down state | 0.86 nA a bit storing 1, 0.20 nA storing 0 | CI run of c168f28, extracted rds_retain |
 
 ## Curves
 

@@ -303,6 +303,15 @@ became droop_n = ~((therm3 | hold) & ready), one gate in the detection path and 
   from 26 to 45 fF, and the worst write at slow from 5.32 to 7.22 ns, on the select bit, which the bench now
   loads with four multiplexer inputs (`signoff run signoff/rds_retain.toml` on the working tree of 1701c44).
 
+- **Operating points with the new droop gate.** The clean-clone CI run of c168f28 failed: the operating
+  point of the trim search's first transient could not be found in core_step at slow, droop_step and steps
+  at sf and the ramp's fine legs at slow, each ending with 'timestep too small' on a trim driver's inner
+  node, where the same decks had converged before the encoder's droop gate became an OAI21 with the hold
+  input. A 1 Tohm shunt at every node of the core fixtures (core_load.inc, core_domains.inc) cleared each
+  case: `signoff sim signoff/rds_core.toml core_step` gave 2.11, 3.20, 1.39, 1.99 and 2.23 ns at the five
+  corners, droop_step gave 3.76 and 2.39 ns at slow and sf and steps 0 errors at sf, and core_step at slow
+  moved by 0.2 ps against a run without the shunt.
+
 ### CPU estimates before the rows
 
 We estimated each new row's CPU time before writing it, from the CPU times of the clean-clone CI run of
