@@ -65,7 +65,7 @@ slow, fast, sf and fs in that order, and the others are at tt unless the row say
 | ramp_no_flag | 0 flags | 0 at every corner | CI run |
 | active_current, tt | at most 60 uA | 41.4 uA | CI run |
 | calibration_accepted | 1 | 1 at every corner | CI run |
-| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns, extracted | CI run |
+| detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.47, 6.01, 2.05, 3.43, 3.43 ns, extracted | CI run of c168f28, slow from b09a740 |
 | function_corners | 0 errors | 0 at every corner | CI run |
 | pd_current, fast | at most 1 uA | 0.636 uA (rds_keep 0.414, core 0.133, inputs 0.084, rds_retain 0.003, header 0.002) | CI run of c168f28, split from `signoff sim` at 0ab998a |
 | power_up, slow and fast | 0 errors | 0 and 0 | CI run of c168f28 |
@@ -104,10 +104,10 @@ slow, fast, sf and fs in that order, and the others are at tt unless the row say
 The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four
 corners. There code_levels stops with 'timestep too small' at slow, so the slow levels have no value
 (doc/design_notes.md, Benches). The crossings, the records on the model and the notes on the flow are in
-doc/design_notes.md. All four planted faults were caught in the CI run: the long node capacitor by
-dwell_step_residual, the small tap capacitors by model_tau (101 ns at fast), the midpoint rounded up by
-logic_bench (63 failures) and the shorted trim bar by the core's LVS. The retention block brings no planted
-fault of its own. signoff/pending lists one item, ci_time, below.
+doc/design_notes.md. All five planted faults were caught in the CI run of c168f28: the long node capacitor by
+dwell_step_residual, the small tap capacitors by model_tau, the midpoint rounded up and the recovery count
+that a second droop does not restart by logic_bench, and the shorted trim bar by the core's LVS.
+signoff/pending lists one item, ci_time, below.
 
 ## Running it
 
@@ -129,13 +129,16 @@ failed is on the list of open items in signoff/pending.
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_recover, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
 | `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 57c8679 passed in
-2189 s (36.5 minutes) on 8 cores, over the 30 minutes that it aims at, which signoff/pending lists as ci_time.
-Its rows took 1971 s, the longest run was the macro bench at 32.8 minutes, and the planted faults took 199 s
-after the rows. The macro bench took 20.9 minutes in the run of 57e74d3, before it carried rds_retain and the
-bridges to it at transistor level (doc/design_notes.md, CI time with the retention block). The clean-clone
-run of 75f88b7, which changed only documents, passed in 2407 s with the macro bench at 36.4 minutes and every
-figure the same.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of c168f28, the first
+with the modes, took 4399 s (73 minutes) and ended SIGNOFF FAIL on signoff/rds.toml and signoff/rds_core.toml,
+SIGNOFF PASS on signoff/rds_retain.toml. Every figure that it gave met its row and all four planted faults of
+the macro were caught, but five runs found no operating point (core_step at slow, droop_step and steps at
+sf, droop_low and the ramp's fine legs at slow). b09a740 puts a 1 Tohm shunt at every node of the core
+fixtures, and `signoff sim` then gave each of those runs a value that meets its row (doc/design_notes.md,
+Operating points with the new droop gate). No clean-clone CI run of b09a740 or later has been made. The run
+of c168f28 shared the machine with about 150 CPU minutes of our own runs, and its macro bench alone took
+44 minutes, so it says little about the CI time, which signoff/pending lists as ci_time. The clean-clone CI
+run of 57c8679, before the modes, passed in 2189 s.
 
 `signoff run --release` was tried on the macro's and the core's configurations at a10f102, with the lock compared. Both ended SIGNOFF
 PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.

@@ -113,7 +113,7 @@ with five figures give them in that order.
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | Detection delay, 1.2 V to 1.0 V step to the droop pin | at most 10 ns | 2.52, 3.76, 1.69, 2.39, 2.66 ns | extracted core, transistor logic, CI run of c168f28 |
-| Detection delay, 1.08 V to 0.9 V step | at most 10 ns | 3.43, 5.98, 2.02, 3.39, 3.39 ns | extracted core, transistor logic |
+| Detection delay, 1.08 V to 0.9 V step | at most 10 ns | 3.47, 6.01, 2.05, 3.43, 3.43 ns | extracted core, transistor logic, CI run of c168f28 (slow at b09a740) |
 | Delay of the drawn core alone to its droop bit | at most 10 ns | 2.11, 3.20, 1.39, 1.99, 2.23 ns | extracted core, `signoff sim` at b09a740 |
 | Smallest droop that moves the code, after calibration | at most 130 mV | 80.1, 78.1, 63.5, 81.1, 80.1 mV | extracted core |
 | The same, 30 mismatch draws at tt | at most 130 mV | 64.5 to 89.8 mV | extracted core |

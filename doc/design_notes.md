@@ -309,8 +309,10 @@ became droop_n = ~((therm3 | hold) & ready), one gate in the detection path and 
   node, where the same decks had converged before the encoder's droop gate became an OAI21 with the hold
   input. A 1 Tohm shunt at every node of the core fixtures (core_load.inc, core_domains.inc) cleared each
   case: `signoff sim signoff/rds_core.toml core_step` gave 2.11, 3.20, 1.39, 1.99 and 2.23 ns at the five
-  corners, droop_step gave 3.76 and 2.39 ns at slow and sf and steps 0 errors at sf, and core_step at slow
-  moved by 0.2 ps against a run without the shunt.
+  corners, droop_step gave 3.76 and 2.39 ns at slow and sf, steps 0 errors at sf, droop_low 6.01 ns at
+  slow and the ramp 0 flags in all three figures at slow, and core_step at slow moved by 0.2 ps against a
+  run without the shunt. The model bench at tt and slow gave tau 326.1 and 492.8 ns and delay errors of
+  0.80 and 0.18% with the shunt.
 
 ### CPU estimates before the rows
 
@@ -428,6 +430,14 @@ operating point of the whole fixture and the clocked counter costs about three t
   failed as an invalid expression and left the error count at 0, which signoff would have voided as an
   ngspice error. Every vector that a later transient reads is now made in the const plot first. The case
   number is rounded, since `@vcase[dc]` gave a value that failed `le 3` for case 3.
+
+### CI time with the modes
+
+The clean-clone CI run of c168f28 took 4399 s and 476 CPU minutes, against 2189 s for the run of 57c8679. The
+machine also ran about 150 CPU minutes of our own runs during it, so the wall time overstates what the modes
+cost. The whole-macro bench took 44 minutes, with rds_retain at eighteen bits and sixteen more bridge ports,
+and the recovery runs, which started late in the queue, ended last. b09a740 moves the recovery rows to the
+front of the project's rows, so that their longest runs start beside the macro bench.
 
 ## Droop from the low end of the range
 
