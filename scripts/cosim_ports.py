@@ -32,19 +32,25 @@ def module_ports(vvp, module):
     return ports["INPUT"], ports["OUTPUT"]
 
 
-def instances(spice):
-    """Each A instance of the wrapper with its bracketed lists, continuation lines joined."""
-    found = {}
+def statements(spice, letter):
+    """Each instance line that starts with letter, its continuation lines joined."""
     lines = Path(spice).read_text().splitlines()
     for index, line in enumerate(lines):
-        if not line.startswith("A"):
+        if not line.startswith(letter):
             continue
         text = line
         for following in lines[index + 1:]:
             if not following.startswith("+"):
                 break
             text += " " + following[1:]
-        found[line.split()[0]] = [part.split() for part in re.findall(r"\[([^\]]*)\]", text)]
+        yield text
+
+
+def instances(spice):
+    """Each A instance of the wrapper with its bracketed lists."""
+    found = {}
+    for text in statements(spice, "A"):
+        found[text.split()[0]] = [part.split() for part in re.findall(r"\[([^\]]*)\]", text)]
     return found
 
 
@@ -66,17 +72,9 @@ def wrapper_ports(spice, instance):
 
 
 def kit_buffers(spice):
-    """Nodes of each kit buffer instance, continuation lines joined."""
+    """Nodes of each kit buffer instance."""
     found = []
-    lines = Path(spice).read_text().splitlines()
-    for index, line in enumerate(lines):
-        if not line.startswith("X"):
-            continue
-        text = line
-        for following in lines[index + 1:]:
-            if not following.startswith("+"):
-                break
-            text += " " + following[1:]
+    for text in statements(spice, "X"):
         words = text.split()
         if words[-1].startswith("sg13g2_buf_") and len(words) == 6:
             found.append(tuple(words[1:3]))
