@@ -4,16 +4,17 @@
 MODEL_PARAMETERS := $(BUILD)/signoff/rds.sim.model/spec/model/tt/command.log
 MODEL_DRAWS ?= 1000
 MODEL_SIGMA_MV ?= 3.52
+MODEL_NOISE_MV ?= 0.297
 MODEL_JOBS ?= $(shell nproc)
 
-.PHONY: model-tt model-records model-calibration model-map model-fine model-recover-map
+.PHONY: model-tt model-records model-calibration model-calibration-noise model-map model-fine model-recover-map
 
 model-tt: all
 	$(call need_tool,signoff)
 	signoff sim signoff/rds.toml model --corner tt
 
 model-records: model-tt
-	$(MAKE) model-calibration model-map model-fine model-recover-map
+	$(MAKE) model-calibration model-calibration-noise model-map model-fine model-recover-map
 
 # sigma is the threshold sigma of the 100-draw run of make mismatch
 model-calibration:
@@ -22,6 +23,15 @@ model-calibration:
 	$(PYTHON) model/records.py calibration --parameters $(MODEL_PARAMETERS) --draws $(MODEL_DRAWS) \
 	  --sigma-mv $(MODEL_SIGMA_MV) --jobs $(MODEL_JOBS) --work $(BUILD)/model > $(BUILD)/model/calibration.log
 	@cat $(BUILD)/model/calibration.log
+
+# The same draws with threshold noise on every decision, by default the largest .noise estimate (fast)
+model-calibration-noise:
+	$(call need_tool,iverilog)
+	@mkdir -p $(BUILD)/model/noise
+	$(PYTHON) model/records.py calibration --parameters $(MODEL_PARAMETERS) --draws $(MODEL_DRAWS) \
+	  --sigma-mv $(MODEL_SIGMA_MV) --noise-mv $(MODEL_NOISE_MV) --jobs $(MODEL_JOBS) --work $(BUILD)/model/noise \
+	  > $(BUILD)/model/calibration_noise.log
+	@cat $(BUILD)/model/calibration_noise.log
 
 model-map:
 	$(call need_tool,iverilog)

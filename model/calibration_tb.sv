@@ -51,6 +51,14 @@ module calibration_tb;
     dut.core.cell5.offset_mv = microvolts * 1e-3;
     microvolts = $dist_normal(seed, 0, $rtoi(sigma_mv * 1000.0));
     dut.core.cell6.offset_mv = microvolts * 1e-3;
+    // A noise stream of its own for each draw, however the draws are shared out
+    dut.core.cell0.noise_seed = 104729 * (draw + 1);
+    dut.core.cell1.noise_seed = 104729 * (draw + 1) + 1;
+    dut.core.cell2.noise_seed = 104729 * (draw + 1) + 2;
+    dut.core.cell3.noise_seed = 104729 * (draw + 1) + 3;
+    dut.core.cell4.noise_seed = 104729 * (draw + 1) + 4;
+    dut.core.cell5.noise_seed = 104729 * (draw + 1) + 5;
+    dut.core.cell6.noise_seed = 104729 * (draw + 1) + 6;
   endtask
 
   // Does a held droop of this size raise therm[3] within HOLD ns, or with rise an overshoot over. A

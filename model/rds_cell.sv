@@ -23,6 +23,19 @@ module rds_cell #(
   real delay_floor_ns = 1.0;
   real delay_charge = 0.05;
 
+  // Threshold noise, rms, drawn afresh every noise_step_ns. An overdrive that stays within NOISE_SIGMAS
+  // of zero for longer than the delay law takes there is decided by the noise, so from then on the sign
+  // of the noisy overdrive sets the output at each draw. A fast step through that band keeps the delay
+  // law. The noise is off unless noise_mv is set.
+  localparam real NOISE_SIGMAS = 4.0;
+  real noise_mv = 0.0;
+  real noise_step_ns = 0.5;
+  int  noise_seed = 1;
+  real noise_v = 0.0;
+  real noise_next = 0.0;
+  real band_entered = -1.0;
+  bit  noisy;
+
   real rail;
   real rest;
   real threshold;
@@ -43,8 +56,14 @@ module rds_cell #(
     void'($value$plusargs("delay_floor_ns=%f", delay_floor_ns));
     void'($value$plusargs("delay_charge=%f", delay_charge));
     void'($value$plusargs($sformatf("offset%0d_mv=%%f", INDEX), offset_mv));
+    void'($value$plusargs("noise_mv=%f", noise_mv));
+    void'($value$plusargs("noise_seed=%d", noise_seed));
     if (node_tau_ns <= 0.0 || delay_floor_ns < 0.0 || delay_charge <= 0.0)
       $fatal(1, "rds_cell %0d: node_tau_ns and delay_charge must be positive", INDEX);
+    if (noise_mv < 0.0 || noise_step_ns <= 0.0)
+      $fatal(1, "rds_cell %0d: noise_mv must not be negative", INDEX);
+    // one stream a cell
+    noise_seed = 7919 * noise_seed + INDEX;
     rail = 0.0;
     rest = 0.0;
     above = 1'b0;
@@ -100,8 +119,21 @@ module rds_cell #(
     delay = delay_ns(size);
 
     // The output moves once the time spent at each overdrive adds up to one delay
+    if (noise_mv > 0.0 && size < NOISE_SIGMAS * 1e-3 * noise_mv && !parked) begin
+      if (band_entered < 0.0)
+        band_entered = $realtime;
+    end else
+      band_entered = -1.0;
+    noisy = band_entered >= 0.0 && $realtime - band_entered >= delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv);
+    if (noisy && $realtime >= noise_next - 1e-3) begin
+      noise_v = 1e-9 * noise_mv * real'($dist_normal(noise_seed, 0, 1000000));
+      noise_next = $realtime + noise_step_ns;
+    end
     if (parked) begin
       above = 1'b0;
+      progress = 0.0;
+    end else if (noisy) begin
+      above = overdrive + noise_v > 0.0;
       progress = 0.0;
     end else if ((overdrive > 0.0) != above) begin
       progress += h / delay;
@@ -121,6 +153,11 @@ module rds_cell #(
                                                              : overdrive_last - overdrive) / h);
     if (progress > 0.0 && 0.05 * (1.0 - progress) * delay < horizon_ns)
       horizon_ns = 0.05 * (1.0 - progress) * delay;
+    if (band_entered >= 0.0 && !noisy &&
+        band_entered + delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv) - $realtime < horizon_ns)
+      horizon_ns = band_entered + delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv) - $realtime;
+    if (noisy && noise_next - $realtime < horizon_ns)
+      horizon_ns = noise_next - $realtime;
     overdrive_last = overdrive;
   endtask
 

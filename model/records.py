@@ -233,15 +233,23 @@ def percentile(values, share):
     return ordered[index]
 
 
-def calibration(arguments, parameters, work):
-    vvp = work / "calibration.vvp"
-    compile_bench("calibration_tb", macro_sources("calibration_tb.sv"), vvp, kit=True)
+def draw_slices(arguments, parameters, extra=()):
+    """Plusargs of each job's share of the mismatch draws, with the threshold noise if there is any."""
     slices = []
     size = math.ceil(arguments.draws / arguments.jobs)
     for first in range(0, arguments.draws, size):
         count = min(size, arguments.draws - first)
-        slices.append(plusargs(parameters) + [f"+first={first}", f"+draws={count}",
-                                              f"+sigma_mv={arguments.sigma_mv}"])
+        common = [f"+first={first}", f"+draws={count}", f"+sigma_mv={arguments.sigma_mv}"]
+        if arguments.noise_mv > 0:
+            common.append(f"+noise_mv={arguments.noise_mv}")
+        slices.append(plusargs(parameters) + common + list(extra))
+    return slices
+
+
+def calibration(arguments, parameters, work):
+    vvp = work / "calibration.vvp"
+    compile_bench("calibration_tb", macro_sources("calibration_tb.sv"), vvp, kit=True)
+    slices = draw_slices(arguments, parameters)
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         outputs = list(pool.map(lambda a: run_bench(vvp, a, arguments.timeout), slices))
     draws = [d for text in outputs for d in parse_draws(text)]
@@ -254,6 +262,7 @@ def calibration(arguments, parameters, work):
     moved = [d["droop_mv"] for d in draws if d["droop_mv"] > 0]
     print(f"draws = {len(draws)}")
     print(f"sigma_mv = {arguments.sigma_mv}")
+    print(f"noise_mv = {arguments.noise_mv}")
     print(f"cal_ok_unknown = {len(unknown)}")
     print(f"cal_ok_yield_pct = {100.0 * len(accepted) / len(draws):.2f}")
     print(f"droop_none = {len(draws) - len(moved)}")
@@ -294,12 +303,7 @@ def trip_row(name, values, limit_mv):
 def fine(arguments, parameters, work):
     vvp = work / "fine.vvp"
     compile_bench("calibration_tb", macro_sources("calibration_tb.sv"), vvp, kit=True)
-    slices = []
-    size = math.ceil(arguments.draws / arguments.jobs)
-    for first in range(0, arguments.draws, size):
-        count = min(size, arguments.draws - first)
-        slices.append(plusargs(parameters) + [f"+first={first}", f"+draws={count}",
-                                              f"+sigma_mv={arguments.sigma_mv}", "+fine=1"])
+    slices = draw_slices(arguments, parameters, ["+fine=1"])
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         outputs = list(pool.map(lambda a: run_bench(vvp, a, arguments.timeout), slices))
     draws = [d for text in outputs for d in parse_fine(text)]
@@ -432,12 +436,13 @@ def main():
     parser.add_argument("--work", default="build/model")
     parser.add_argument("--draws", type=int, default=1000)
     parser.add_argument("--sigma-mv", type=float, default=3.52)
+    parser.add_argument("--noise-mv", type=float, default=0.0, help="threshold noise of every decision, rms")
     parser.add_argument("--code", type=int, help="trim code of the map; the bench run's trim_code by default")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--timeout", type=float, default=7200)
     arguments = parser.parse_args()
-    if arguments.draws < 1 or arguments.jobs < 1 or arguments.sigma_mv < 0:
-        parser.error("draws and jobs must be positive, code 0 to 15 and sigma not negative")
+    if arguments.draws < 1 or arguments.jobs < 1 or arguments.sigma_mv < 0 or arguments.noise_mv < 0:
+        parser.error("draws and jobs must be positive, sigma and noise not negative")
     work = Path(arguments.work)
     work.mkdir(parents=True, exist_ok=True)
     try:

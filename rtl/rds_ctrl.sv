@@ -1,10 +1,11 @@
 // Wake-up and trim calibration controller of the rebound droop sensor, in the switched domain, reset
 // only by rds_keep's power-up synchroniser. After the release it counts 160 clocks for the taps to
 // settle, raises ready and stops its own clock. A rising cal_start sweeps the trim from 0 to 15 twice,
-// checks the midpoint of the valid window and writes it with the window's edge distances into the idle
-// bank of rds_retain, then switches the bank select and sets cal_ok, one clock apart, with strobes that
-// come straight from flops. While ready and cal_ok are high, sense 01 and 10 move the core's trim to a
-// fine code next to the low or the high edge of the kept window.
+// and a third time when the two sweeps disagree only next to an edge of the window, checks the midpoint
+// of the valid window and writes it with the window's edge distances into the idle bank of rds_retain,
+// then switches the bank select and sets cal_ok, one clock apart, with strobes that come straight from
+// flops. While ready and cal_ok are high, sense 01 and 10 move the core's trim to a fine code next to the
+// low or the high edge of the kept window.
 `timescale 1ns / 1ps
 
 module rds_ctrl (
@@ -33,6 +34,7 @@ module rds_ctrl (
   localparam logic [3:0] WAKE    = 4'b0000;
   localparam logic [3:0] SWEEP   = 4'b0001;
   localparam logic [3:0] RESWEEP = 4'b0011;
+  localparam logic [3:0] VOTE    = 4'b0111;
   localparam logic [3:0] CHECK   = 4'b0010;
   localparam logic [3:0] FAIL    = 4'b0100;
   localparam logic [3:0] IDLE    = 4'b1000;
@@ -61,6 +63,8 @@ module rds_ctrl (
   logic [3:0] code;
   logic [3:0] low;
   logic [3:0] high;
+  logic       low_open;
+  logic       high_open;
   logic       ready;
   logic [4:0] sum;
   logic       dwell_end;
@@ -69,6 +73,10 @@ module rds_ctrl (
   logic       loading;
   logic       edge_code;
   logic       in_window;
+  logic       low_shrink;
+  logic       low_grow;
+  logic       high_shrink;
+  logic       high_grow;
   logic [1:0] below_stored;
   logic [1:0] above_stored;
   logic [7:0] kept_word;
@@ -130,10 +138,18 @@ module rds_ctrl (
   assign wake_end  = (state == WAKE) && dwell_end && (code == WAKE_DWELLS - 4'd1);
   assign loading   = (state == LOAD) || (state == SELECT);
   assign take      = request && !loading && (state != WAKE || wake_end);
-  assign sweeping  = (state == SWEEP) || (state == RESWEEP) || (state == CHECK);
+  assign sweeping  = !state[3] && state[1:0] != 2'b00;
   assign edge_code = (code == 4'd0) || (code == 4'd15);
   assign in_window = (code >= low) && (code <= high);
   assign sum       = {1'b0, low} + {1'b0, high};
+
+  // Disagreements of the second sweep that decision noise can make: one code more or one code less at
+  // either end of the first sweep's window, never at code 0 or 15 and never emptying the window. low and
+  // high then hold the codes valid in both sweeps, and the code just outside each open end goes to a vote.
+  assign low_grow    = valid && !low_open && code + 4'd1 == low && !edge_code;
+  assign low_shrink  = !valid && !low_open && code == low && low != high;
+  assign high_grow   = valid && !high_open && code == high + 4'd1 && !edge_code;
+  assign high_shrink = !valid && !high_open && code == high && low != high;
 
   // The bank strobe, the select strobe and the cal_ok set strobe each last one clock and follow
   // each other. code and select_data_n only change at other edges, so the kept latches see stable
@@ -145,6 +161,8 @@ module rds_ctrl (
       code          <= '0;
       low           <= '0;
       high          <= '0;
+      low_open      <= 1'b0;
+      high_open     <= 1'b0;
       ready         <= 1'b0;
       bank0_load    <= 1'b0;
       bank1_load    <= 1'b0;
@@ -157,11 +175,13 @@ module rds_ctrl (
       select_load <= 1'b0;
       cal_ok_set  <= 1'b0;
       if (take) begin
-        state <= SWEEP;
-        count <= '0;
-        code  <= '0;
-        high  <= '0;
-        ready <= 1'b0;
+        state     <= SWEEP;
+        count     <= '0;
+        code      <= '0;
+        high      <= '0;
+        low_open  <= 1'b0;
+        high_open <= 1'b0;
+        ready     <= 1'b0;
       end else begin
         count <= count + 4'd1;
         case (state)
@@ -193,9 +213,43 @@ module rds_ctrl (
           RESWEEP:
             if (dwell_end) begin
               code <= code + 4'd1;
-              if (valid != in_window)
+              if (valid != in_window && !(low_grow || low_shrink || high_grow || high_shrink))
                 state <= FAIL;
-              else if (code == 4'd15) begin
+              else begin
+                if (low_grow || low_shrink)
+                  low_open <= 1'b1;
+                if (high_grow || high_shrink)
+                  high_open <= 1'b1;
+                if (low_shrink)
+                  low <= code + 4'd1;
+                else if (high_shrink)
+                  high <= high - 4'd1;
+                if (code == 4'd15) begin
+                  if (low_open || high_open)
+                    state <= VOTE;
+                  else begin
+                    state <= CHECK;
+                    code  <= sum[4:1];
+                  end
+                end
+              end
+            end
+          // A third sweep, of which only the codes next to the open ends count. Each joins the window
+          // when it reads valid, so it takes the reading of two sweeps out of three.
+          VOTE:
+            if (dwell_end) begin
+              code <= code + 4'd1;
+              if (low_open && code + 4'd1 == low) begin
+                low_open <= 1'b0;
+                if (valid)
+                  low <= code;
+              end
+              if (high_open && code == high + 4'd1) begin
+                high_open <= 1'b0;
+                if (valid)
+                  high <= code;
+              end
+              if (code == 4'd15) begin
                 state <= CHECK;
                 code  <= sum[4:1];
               end

@@ -1,4 +1,5 @@
 """Parsing and statistics of the records on the model."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -143,3 +144,23 @@ def test_release_estimate_of_the_plan():
     assert records.release_estimate(150.0, 104.0, 1.0) == pytest.approx(1.49, abs=0.01)
     assert records.release_estimate(80.0, 88.0, 326.0) is None
     assert records.release_estimate(80.0, 0.0, 326.0) is None
+
+
+def test_draw_slices_cover_every_draw_and_carry_the_noise():
+    arguments = argparse.Namespace(draws=10, jobs=3, sigma_mv=3.52, noise_mv=0.0)
+    quiet = records.draw_slices(arguments, {"tau_ns": 300.0})
+    assert [s[1:3] for s in quiet] == [["+first=0", "+draws=4"], ["+first=4", "+draws=4"],
+                                       ["+first=8", "+draws=2"]]
+    assert not any(a.startswith("+noise_mv") for s in quiet for a in s)
+    arguments.noise_mv = 0.276
+    noisy = records.draw_slices(arguments, {"tau_ns": 300.0}, ["+fine=1"])
+    assert len(noisy) == 3
+    assert all("+noise_mv=0.276" in s and s[-1] == "+fine=1" for s in noisy)
+
+
+def test_negative_noise_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(sys, "argv", ["records.py", "calibration", "--parameters", str(CASES / "model_tt.log"),
+                                      "--work", str(tmp_path), "--noise-mv", "-0.1"])
+    with pytest.raises(SystemExit) as stopped:
+        records.main()
+    assert stopped.value.code != 0

@@ -9,11 +9,12 @@ module rds_logic_tb;
   localparam real VDD = 1.2;
   localparam int  WAKE_CLOCKS = 162;    // two release flops, then 160 counted clocks
   localparam int  DWELL = 16;
-  localparam int  CALIBRATION_LIMIT = 2 * 16 * DWELL + 3 * DWELL + 20;
+  localparam int  CALIBRATION_LIMIT = 3 * 16 * DWELL + 3 * DWELL + 20;
 
   localparam logic [3:0] WAKE    = 4'b0000;
   localparam logic [3:0] SWEEP   = 4'b0001;
   localparam logic [3:0] RESWEEP = 4'b0011;
+  localparam logic [3:0] VOTE    = 4'b0111;
   localparam logic [3:0] CHECK   = 4'b0010;
   localparam logic [3:0] FAIL    = 4'b0100;
   localparam logic [3:0] IDLE    = 4'b1000;
@@ -300,6 +301,13 @@ module rds_logic_tb;
   int checks = 0;
   int failures = 0;
 
+  // Third sweeps of the calibrations so far
+  int third_sweeps = 0;
+
+  always @(ctrl.state)
+    if (ctrl.state == VOTE)
+      third_sweeps++;
+
   task automatic check(input logic condition, input string what);
     checks++;
     if (condition !== 1'b1) begin
@@ -421,6 +429,8 @@ module rds_logic_tb;
     `DEPOSIT(ctrl.code, unknown)
     `DEPOSIT(ctrl.low, unknown)
     `DEPOSIT(ctrl.high, unknown)
+    `DEPOSIT(ctrl.low_open, unknown)
+    `DEPOSIT(ctrl.high_open, unknown)
     `DEPOSIT(ctrl.ready, unknown)
     `DEPOSIT(ctrl.bank0_load, unknown)
     `DEPOSIT(ctrl.bank1_load, unknown)
@@ -913,7 +923,8 @@ module rds_logic_tb;
   // Case: a droop or an overshoot of 100 mV for 200 ns at each window edge of one sweep. From clock 2
   // of the dwell it ends before the sample, from clock 10 it covers it. When the trim in use is
   // already the model's 8 we move the window to 4..10, so that a pass never looks like a failure.
-  task automatic case_window_edges(input int sweep, input int clock);
+  // With odd set the windows are 4..11 and 5..12, whose midpoints move when either edge moves.
+  task automatic case_window_edges(input int sweep, input int clock, input bit odd = 1'b0);
     int edges[4];
     real levels[2];
     int taken;
@@ -931,7 +942,11 @@ module rds_logic_tb;
         restore_model();
         low = 5;
         high = 11;
-        if (trim === 4'd8) begin
+        if (odd) begin
+          low = trim === 4'd7 ? 5 : 4;
+          high = trim === 4'd7 ? 12 : 11;
+          set_window(low, high);
+        end else if (trim === 4'd8) begin
           low = 4;
           high = 10;
           set_window(low, high);
@@ -1891,7 +1906,154 @@ module rds_logic_tb;
     recover = 1'b0;
   endtask
 
-  localparam int CASES = 30;
+  localparam int NOISE_RUNS = 40;
+
+  // Calibration whose first two sweeps read the windows first and second on the behavioural window,
+  // as decision noise at an edge code makes them, and whose third sweep reads like the first or the
+  // second. Two sweeps out of three then agree on every code, and their window sets the trim.
+  task automatic calibrate_disputed(input int first_low, input int first_high, input int second_low,
+                                    input int second_high, input bit third_as_first);
+    int taken;
+    int expected;
+    int votes;
+    string what;
+    string third;
+    third = "second";
+    if (third_as_first)
+      third = "first";
+    what = $sformatf("windows %0d..%0d then %0d..%0d, third sweep as the %s", first_low, first_high,
+                     second_low, second_high, third);
+    expected = third_as_first ? (first_low + first_high) / 2 : (second_low + second_high) / 2;
+    votes = third_sweeps;
+    low_edge = first_low;
+    high_edge = first_high;
+    fork
+      calibrate(taken);
+      begin
+        wait (ctrl.state == RESWEEP);
+        low_edge = second_low;
+        high_edge = second_high;
+        wait (ctrl.state != RESWEEP);
+        if (third_as_first) begin
+          low_edge = first_low;
+          high_edge = first_high;
+        end
+      end
+    join
+    check(third_sweeps == votes + 1, {what, ": one third sweep"});
+    check(ready === 1'b1 && cal_ok === 1'b1, {what, ": cal_ok high"});
+    check(trim === 4'(expected) && core_trim === trim,
+          $sformatf("%s: trim %0d (trim %0d)", what, expected, trim));
+    check(trim === 4'((first_low + first_high) / 2) || trim === 4'((second_low + second_high) / 2),
+          {what, ": the midpoint of a window that one sweep read"});
+    clocks(20);
+  endtask
+
+  // Case: one edge code, or both, read differently by the two sweeps on a static rail, and pd or a
+  // new cal_start during the third sweep
+  task automatic case_edge_disputes();
+    int taken;
+    int windows[5][4] = '{'{4, 11, 5, 11}, '{5, 11, 4, 11}, '{4, 11, 4, 12}, '{4, 12, 4, 11},
+                          '{4, 11, 5, 12}};
+    logic [3:0] kept;
+    fresh_start();
+    window_core = 1'b1;
+    for (int w = 0; w < 5; w++)
+      for (int third = 0; third < 2; third++)
+        calibrate_disputed(windows[w][0], windows[w][1], windows[w][2], windows[w][3], third[0]);
+    // pd in the third sweep keeps the old trim and leaves cal_ok low
+    kept = trim;
+    low_edge = 2;
+    high_edge = 9;
+    fork
+      start_calibration();
+      begin
+        wait (ctrl.state == RESWEEP);
+        low_edge = 3;
+        wait (ctrl.state == VOTE && ctrl.code == 4'd5);
+        @(posedge clk_pin);
+        #2 pd = 1'b1;
+        repeat (10) @(posedge clk_pin);
+        check_pd_pins(kept, 1'b0, "pd in the third sweep");
+        #3 pd = 1'b0;
+      end
+    join
+    wait_ready(WAKE_CLOCKS + 10, taken);
+    check(taken == WAKE_CLOCKS, $sformatf("ready %0d clocks after pd in the third sweep", taken));
+    check(cal_ok === 1'b0 && trim === kept, "pd in the third sweep: old trim, cal_ok low");
+    // cal_start in the third sweep starts a new calibration, which serves the window of that time
+    low_edge = 2;
+    high_edge = 9;
+    fork
+      start_calibration();
+      begin
+        wait (ctrl.state == RESWEEP);
+        low_edge = 3;
+        wait (ctrl.state == VOTE && ctrl.code == 4'd7);
+        low_edge = 6;
+        high_edge = 13;
+        start_calibration();
+      end
+    join
+    wait_ready(CALIBRATION_LIMIT, taken);
+    check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd9, "cal_start in the third sweep restarts");
+    window_core = 1'b0;
+  endtask
+
+  // Case: repeated calibrations on the model at a static rail, with the window 5..11 and the cell on
+  // tap 8 0.18 mV above its tap at code 12, and every cell's threshold drawn afresh every 0.5 ns with
+  // 0.276 mV rms, the threshold noise estimate at fs. The core's VDD/2 node settles a one-code step
+  // to about 1 uV in a dwell, where the model's default node time constant would leave 0.4 mV, more
+  // than the margin under test, so the two cells get 30 ns here.
+  task automatic case_edge_noise();
+    int taken;
+    int expected;
+    int votes;
+    int failed;
+    real margin;
+    real node_tau;
+    fresh_start();
+    node_tau = core.cell4.node_tau_ns;
+    set_window(5, 11);
+    core.cell4.offset_mv = 1e3 * (8.0 / 15.0 * VDD + 0.18e-3 - core.cell4.ratio(4'd12) * VDD);
+    core.cell3.node_tau_ns = 30.0;
+    core.cell4.node_tau_ns = 30.0;
+    model_trim(expected, margin);
+    check(expected == 8 && margin > 0.17e-3 && margin < 0.19e-3,
+          $sformatf("the model's window 5..11 gives 8 with code 12 0.18 mV off (%0d, %0.3f mV)", expected,
+                    1e3 * margin));
+    core.cell0.noise_mv = 0.276;
+    core.cell1.noise_mv = 0.276;
+    core.cell2.noise_mv = 0.276;
+    core.cell3.noise_mv = 0.276;
+    core.cell4.noise_mv = 0.276;
+    core.cell5.noise_mv = 0.276;
+    core.cell6.noise_mv = 0.276;
+    votes = third_sweeps;
+    failed = 0;
+    for (int run = 0; run < NOISE_RUNS; run++) begin
+      calibrate(taken);
+      if (cal_ok !== 1'b1)
+        failed++;
+      check(ready === 1'b1 && cal_ok === 1'b1 && trim === 4'd8,
+            $sformatf("noisy calibration %0d: cal_ok and trim 8 (cal_ok %b trim %0d)", run, cal_ok, trim));
+      clocks(20);
+    end
+    votes = third_sweeps - votes;
+    $display("NOISE calibrations %0d failed %0d third sweeps %0d", NOISE_RUNS, failed, votes);
+    check(votes > 0, "the noise moved code 12 between sweeps in at least one calibration");
+    core.cell0.noise_mv = 0.0;
+    core.cell1.noise_mv = 0.0;
+    core.cell2.noise_mv = 0.0;
+    core.cell3.noise_mv = 0.0;
+    core.cell4.noise_mv = 0.0;
+    core.cell5.noise_mv = 0.0;
+    core.cell6.noise_mv = 0.0;
+    core.cell3.node_tau_ns = node_tau;
+    core.cell4.node_tau_ns = node_tau;
+  endtask
+
+  localparam int CASES = 36;
 
   string   case_name = "";
   realtime case_started = 0.0;
@@ -2022,6 +2184,30 @@ module rds_logic_tb;
       29: begin
         case_name = "recover_modes";
         case_recover_modes();
+      end
+      30: begin
+        case_name = "window_edges_odd_sweep1_early";
+        case_window_edges(1, 2, 1'b1);
+      end
+      31: begin
+        case_name = "window_edges_odd_sweep1_late";
+        case_window_edges(1, 10, 1'b1);
+      end
+      32: begin
+        case_name = "window_edges_odd_sweep2_early";
+        case_window_edges(2, 2, 1'b1);
+      end
+      33: begin
+        case_name = "window_edges_odd_sweep2_late";
+        case_window_edges(2, 10, 1'b1);
+      end
+      34: begin
+        case_name = "edge_disputes";
+        case_edge_disputes();
+      end
+      35: begin
+        case_name = "edge_noise";
+        case_edge_noise();
       end
     endcase
     $display("CASE %s checks %0d failures %0d", case_name, checks - case_checks,
