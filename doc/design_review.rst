@@ -48,7 +48,8 @@ are on the pending list with the reason.
    * - R5
      - A droop during the sweep widens the valid window, and a calibration one step high passes.
      - serious
-     - Two sweeps must agree, or the calibration fails and the trim in use is kept.
+     - Two sweeps must agree, but for one code at either window end that a third sweep decides, or the
+       calibration fails and the trim in use is kept.
      - logic_bench row, a droop and an overshoot at each window edge
    * - R6
      - pd during calibration, or cal_start in power-down, lets ready rise with a stale trim and no failure shown.
@@ -105,6 +106,11 @@ are on the pending list with the reason.
      - After a failed calibration the old trim is restored and ready waits one dwell (16 clocks since the dwell
        was cut, see P-rows below).
      - logic_bench row, ready after a failed calibration
+   * - 15
+     - At fs an edge code sits 0.18 mV from its tap against 276 uV rms of noise, so sweeps disagree.
+     - minor
+     - A third sweep decides codes where two sweeps differ by one at a window end.
+     - logic_bench edge_noise case
    * - D1
      - The upper node capacitor had its bottom plate on the VDD/2 node, so after extraction its bottom-plate
        parasitic would land on the node toward vss and move rho.

@@ -99,7 +99,7 @@ slow, fast, sf and fs in that order, and the others are at tt unless the row say
 | code levels, droop | printed | 84, 228, 380 and 588 mV, extracted | CI run, tt |
 | code levels, overshoot | printed | 92, 252 and 420 mV, extracted | CI run, tt |
 | threshold sigma, 100 draws | printed | 3.52 mV | `make mismatch` |
-| calibration over 1,000 draws, model | printed | cal_ok in 100%, smallest droop 78.4 mV mean, 97.7 mV highest | `make model-records` at a10f102 |
+| calibration over 1,000 draws, model | printed | cal_ok in 100%, also with 0.297 mV rms of threshold noise, smallest droop 78.4 mV mean, 97.7 mV highest | `make model-calibration` and `make model-calibration-noise` at 63c7805 |
 
 The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four
 corners. There code_levels stops with 'timestep too small' at slow, so the slow levels have no value
@@ -127,7 +127,7 @@ failed is on the list of open items in signoff/pending.
 | `make code-levels` | code_levels at slow, fast, sf and fs, outside CI |
 | `make logic-test` | The logic bench around the model and the reset test of the synthesised logic, as the logic bench of the sign-off runs them |
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_recover, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
-| `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
+| `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, without and with threshold noise on every decision (`make model-calibration-noise`), the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
 
 `.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of c168f28, the first
 with the modes, took 4399 s (73 minutes) and ended SIGNOFF FAIL on signoff/rds.toml and signoff/rds_core.toml,

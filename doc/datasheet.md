@@ -54,17 +54,21 @@ releases the controller two clocks after pd, and it counts 160 clocks for the ta
 raises ready. That is 162 clocks in all, 3.24 us at 50 MHz and 8.44 us at 19.2 MHz. The clock is then gated
 inside the controller.
 
-**Calibration.** A rising edge on cal_start, synchronised to clk, starts the search. ready falls and the
-trim pins keep the old trim while the controller sweeps the core's trim from 0 to 15 twice, 16 clocks a
-code, reading the cells on taps 7 and 8. A code is valid when tap 7 reads low and tap 8 reads high. Both
-sweeps must give the same lowest and highest valid codes, the valid codes must be contiguous and not touch
-code 0 or 15, and the midpoint, rounded toward the lower threshold, must read valid on a final check. The new
-trim then goes into the idle bank, the bank select moves one clock later, cal_ok rises one clock after that,
-and ready rises on the next clock. That is about 534 clocks in all, 10.7 us at 50 MHz and 27.8 us at
-19.2 MHz. A calibration that fails keeps the old trim, leaves cal_ok low and raises ready one dwell later. A
-cal_start during the wake count is served after it, and one that begins and ends in power-down is lost. At
-50 MHz a window that starts at code 1 usually fails, since the VDD/2 node is still a few mV off one dwell
-after the trim jumps from 15 back to 0, and it fails safely.
+**Calibration.** A rising edge on cal_start, synchronised to clk, starts the search. ready falls and the trim
+pins keep the old trim while the controller sweeps the core's trim from 0 to 15 twice, 16 clocks a code,
+reading the cells on taps 7 and 8. A code is valid when tap 7 reads low and tap 8 reads high. The valid codes
+must be contiguous and must not touch code 0 or 15. A cell whose threshold lies within its noise of its tap
+reads its code either way, so the second sweep may find the window one code longer or shorter at either end.
+The controller then keeps the codes valid in both sweeps and sweeps a third time, where each disputed code
+joins the window if it reads valid, so every code counts as two sweeps out of three read it. Any other
+difference between the sweeps fails the calibration. The midpoint of the window, rounded toward the lower
+threshold, must read valid on a final check. The new trim then goes into the idle bank, the bank select moves
+one clock later, cal_ok rises one clock after that, and ready rises on the next clock. That is about 534
+clocks in all, 10.7 us at 50 MHz and 27.8 us at 19.2 MHz, and 790 clocks, 15.8 us and 41.1 us, with a third
+sweep. A calibration that fails keeps the old trim, leaves cal_ok low and raises ready one dwell later. A
+cal_start during the wake count is served after it, and one that begins and ends in power-down is lost. At 50
+MHz a window that starts at code 1 usually fails, since the VDD/2 node is still a few mV off one dwell after
+the trim jumps from 15 back to 0, and it fails safely.
 
 **Power-down.** pd cuts the cells' dividers, parks their inputs and opens the ladder's top switch at once. The
 controller, the recovery hold and the encoder lose their supply. The two trim banks with their window-edge
@@ -119,7 +123,7 @@ with five figures give them in that order.
 | The same, 30 mismatch draws at tt | at most 130 mV | 64.5 to 89.8 mV | extracted core |
 | The same, before calibration (code 8) | printed | 80.1, 78.1, 83.0, 81.1, 80.1 mV | extracted core |
 | Smallest droop, 1,000 mismatch draws | printed | mean 78.4, sigma 6.2, highest 97.7 mV | model, `make model-records` at a10f102 |
-| Calibrations accepted, 1,000 mismatch draws | printed | 100% | model, `make model-records` at a10f102 |
+| Calibrations accepted, 1,000 mismatch draws | printed | 100%, also with 0.297 mV rms of threshold noise on every decision | model, `make model-calibration` and `make model-calibration-noise` at 63c7805 |
 | Flag hold after a 200 mV step, fast | at least 100 ns | 309 ns | extracted core, transistor logic |
 | Flags during a 10 mV/us ramp across 1.08 to 1.32 V | 0 | 0 at every corner | extracted core |
 | Code after droop and overshoot steps | 0 errors | 0 at every corner | extracted core |
@@ -160,7 +164,8 @@ droop of 80 mV is flagged once it lasts 37.9 ns, 100 mV after 9.0 ns, 200 mV aft
 
 Threshold noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so we ran `.noise` on one cell held at its trip point and divided the output noise, integrated
-from 1 kHz to 10 GHz, by the DC gain from the tap.
+from 1 kHz to 10 GHz, by the DC gain from the tap. The calibration record with noise gives every decision of
+the model's cells a fresh draw of the largest of these estimates, 0.297 mV rms, every 0.5 ns.
 
 ## Power
 

@@ -135,6 +135,29 @@ that gave them.
   calls `yosys rename`.
 - **Icarus messages.** Icarus 13 prints non-fatal "sorry: ifnone" lines for the kit's models. The models still
   simulate correctly (checked on a latch alone), so make logic-test filters those lines and keeps the exit code.
+- **Calibration failed on threshold noise.** rds_ctrl read each code once a sweep and failed the calibration
+  whenever its two sweeps differed. A window edge whose threshold lies within the cells' noise of its tap
+  reads either way, and the extracted core at fs has the cell on tap 8 only 0.18 mV from its tap at code 12,
+  against 276 uV rms of threshold noise (the .noise estimate). Every bench was noiseless, so none saw it. The
+  model's cell now takes a threshold noise, noise_mv, drawn afresh every 0.5 ns, which decides an overdrive
+  that stays within four sigma of zero for longer than the delay law takes there. On the old rds_ctrl the
+  logic bench's edge_noise case, 40 calibrations at that margin with 276 uV rms, failed 10, and
+  edge_disputes, which makes the two sweeps read one or both edge codes differently on the behavioural
+  window, failed 26 checks and then timed out.
+  Our first fix kept the codes valid in both sweeps when the second differed from the first by at most one
+  code at either end. It passed the noise but set wrong trims after disturbances, since two sweeps cannot
+  tell noise from a droop. A 100 mV droop of 200 ns that ended before the sample of code 11 in either sweep
+  cut the window 5 to 11 to 5 to 10 and gave trim 7 instead of 8, and the new window_edges_odd cases, whose
+  windows have an odd sum of edges, failed 2 to 4 checks each with trims one code off. rds_ctrl now sweeps a
+  third time in that case, and each disputed code joins the window if it reads valid there, so a disturbance
+  in one sweep is outvoted and noise picks one of the two readings. Any other difference still fails. The
+  third sweep costs 256 clocks (5.1 us at 50 MHz) and runs only when the sweeps differ. rds_ctrl grew from
+  282 to 350 cells and from 34 to 36 flops, and the switched supply's charge time at slow from 17.1 to
+  18.1 ns in power_up. At 63c7805 the logic bench passed 32459 checks with 0 failures, and edge_noise had a
+  third sweep in 11 of its 40 calibrations and no failure (`sh tests/logic/run.sh`). On the same RTL the
+  flow kept 0 violations and its worst slacks of 0.327 ns setup and 0.051 ns hold, pd_current stayed at
+  0.636 uA and power_up gave 0 errors (`signoff sim signoff/rds.toml flow`, `pd_current --corner fast` and
+  `power_up`).
 
 ## Power domains
 
@@ -707,6 +730,14 @@ calibrated it and then found the smallest held droop that raises therm[3] within
 | Smallest droop, mean and sigma | 78.4 mV and 6.17 mV |
 | Smallest droop, lowest, 99th percentile and highest | 55.7, 93.8 and 97.7 mV |
 | Draws over 130 mV | 0 |
+
+The record ran again at 63c7805, with the third sweep of the calibration, on a model bench run at tt of
+that tree (delay floor 0.274 ns, the rest as above), and `make model-calibration` gave the same figures. `make
+model-calibration-noise` then ran the same 1,000 draws with 0.297 mV rms of threshold noise on every
+decision, the largest .noise estimate of the five corners (fast). Every calibration set cal_ok, where the
+rds_ctrl before the third sweep accepted 93.6% of the same noisy draws. The smallest droop came out at
+77.9 mV mean, 6.32 mV sigma and 97.7 mV highest, since the noise also decides a held droop that leaves cell 7
+within four sigma of its tap.
 
 The droop map found the shortest droop, with 200 ps edges, that the cell on tap 7 flags at each depth, at
 code 8 and with no mismatch. A droop of 60 mV is never flagged, 80 mV needs 37.9 ns, 100 mV 9.0 ns, 200 mV
