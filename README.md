@@ -68,19 +68,19 @@ slow, fast, sf and fs in that order, and the others are at tt unless the row say
 | detect_delay_low, 1.08 V to 0.9 V | at most 10 ns | 3.47, 6.01, 2.05, 3.43, 3.43 ns, extracted | CI run of c168f28, slow from b09a740 |
 | function_corners | 0 errors | 0 at every corner | CI run |
 | pd_current, fast | at most 1 uA | 0.636 uA (rds_keep 0.414, core 0.133, inputs 0.084, rds_retain 0.003, header 0.002) | CI run of c168f28, split from `signoff sim` at 0ab998a |
-| power_up, slow and fast | 0 errors | 0 and 0 | CI run of c168f28 |
-| power_up_charge, slow | at most 20 ns | 17.1 ns | CI run of c168f28 |
-| power_up_dip, slow and fast | at most 10 mV | 0.68 and 2.02 mV | CI run of c168f28 |
+| power_up, slow and fast | 0 errors | 0 and 0 | CI run of 8b51d4c |
+| power_up_charge, slow | at most 20 ns | 18.1 ns | CI run of 8b51d4c |
+| power_up_dip, slow and fast | at most 10 mV | 0.68 and 2.02 mV | CI run of 8b51d4c |
 | wake_time, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz) | CI run |
 | wake_code, slow | 0 errors | 0 | CI run |
 | function_typ, whole macro | 0 errors | 0, trim 8, cal_ok high, ready 3.24 us after pd fell | CI run |
 | model_agreement, delay error | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33%, model against extracted | CI run |
 | model_tau, fitted time constant | 165 to 500 ns | 326, 493, 187, 362, 273 ns, model fitted to extracted | CI run |
-| logic_bench | 0 failures | 0 of 21545 checks, RTL around the model and rds_retain's model | CI run of c168f28 |
-| logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run of c168f28 |
-| flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run of c168f28 |
-| flow_setup, slow and fast, 5% derate | at least 0 ns | 0.327 ns | CI run of c168f28 |
-| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.051 ns | CI run of c168f28 |
+| logic_bench | 0 failures | 0 of 32459 checks, RTL around the model and rds_retain's model | CI run of 8b51d4c |
+| logic_reset | 0 unknown outputs | 0, synthesised netlists | CI run of 8b51d4c |
+| flow_drc | 0 violations | 0 (route DRC, antennas, kit DRC, electrical) | CI run of 8b51d4c |
+| flow_setup, slow and fast, 5% derate | at least 0 ns | 0.327 ns | CI run of 8b51d4c |
+| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.051 ns | CI run of 8b51d4c |
 | retain_write, rds_retain alone | at most 20 ns | 3.74, 7.22, 2.62, 4.81, 5.27 ns, extracted, eighteen bits | CI run of c168f28 |
 | retain_hold, rds_retain alone | 0 errors | 0 at every corner, extracted | CI run of c168f28 |
 | retain_leak_one and retain_leak_zero, fast | printed, aim 2 nA a bit | 0.86 and 0.20 nA a bit, extracted | CI run of c168f28 |
@@ -104,7 +104,7 @@ slow, fast, sf and fs in that order, and the others are at tt unless the row say
 The code levels run at tt in CI, since they carry no limit, and `make code-levels` runs the other four
 corners. There code_levels stops with 'timestep too small' at slow, so the slow levels have no value
 (doc/design_notes.md, Benches). The crossings, the records on the model and the notes on the flow are in
-doc/design_notes.md. All five planted faults were caught in the CI run of c168f28: the long node capacitor by
+doc/design_notes.md. All five planted faults were caught in the CI run of 8b51d4c: the long node capacitor by
 dwell_step_residual, the small tap capacitors by model_tau, the midpoint rounded up and the recovery count
 that a second droop does not restart by logic_bench, and the shorted trim bar by the core's LVS.
 signoff/pending lists one item, ci_time, below.
@@ -129,15 +129,13 @@ failed is on the list of open items in signoff/pending.
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_recover, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
 | `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, without and with threshold noise on every decision (`make model-calibration-noise`), the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of c168f28, the first
-with the modes, took 4399 s (73 minutes) and ended SIGNOFF FAIL on signoff/rds.toml and signoff/rds_core.toml,
-SIGNOFF PASS on signoff/rds_retain.toml. Every figure that it gave met its row and all four planted faults of
-the macro were caught, but five runs found no operating point (core_step at slow, droop_step and steps at
-sf, droop_low and the ramp's fine legs at slow). b09a740 puts a 1 Tohm shunt at every node of the core
-fixtures, and `signoff sim` then gave each of those runs a value that meets its row (doc/design_notes.md,
-Operating points with the new droop gate). No clean-clone CI run of b09a740 or later has been made. The run
-of c168f28 shared the machine with about 150 CPU minutes of our own runs, and its macro bench alone took
-44 minutes, so it says little about the CI time, which signoff/pending lists as ci_time. The clean-clone CI
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 8b51d4c (`.ci/run` on
+a fresh clone with an empty HOME) passed in 4320 s, with SIGNOFF PASS on all three configurations. That clone
+had no locked limits beside it, so the run compared no lock, and `signoff lock` in the working tree passed
+instead. Its whole-macro bench took 50 minutes and the recovery runs at slow ended last, so the run stays over
+the 30 minutes that CI aims at, which signoff/pending lists as ci_time. The clean-clone CI run of c168f28, the
+first with the modes, failed on five runs that found no operating point, which the 1 Tohm shunt of b09a740 in
+the core fixtures mended (doc/design_notes.md, Operating points with the new droop gate). The clean-clone CI
 run of 57c8679, before the modes, passed in 2189 s.
 
 `signoff run --release` was tried on the macro's and the core's configurations at a10f102, with the lock compared. Both ended SIGNOFF

@@ -129,9 +129,9 @@ with five figures give them in that order.
 | Code after droop and overshoot steps | 0 errors | 0 at every corner | extracted core |
 | Whole macro with its controller, tt | 0 errors | 0, trim 8, cal_ok high | extracted core, co-simulated RTL |
 | Wake-up to ready with a correct code, slow, 19.2 MHz | at most 10 us | 8.43 us (3.24 us at 50 MHz), 0 code errors | extracted core, co-simulated RTL |
-| Power-up from forced bad states, slow and fast | 0 errors | 0 | extracted core and rds_retain, transistor logic, CI run of c168f28 |
-| Switched supply charge time, slow | at most 20 ns | 17.1 ns | transistor logic, CI run of c168f28 |
-| Rail dip at power-up through 1 ohm | at most 10 mV | 0.68 mV slow, 2.02 mV fast | transistor logic, extracted rds_retain, CI run of c168f28 |
+| Power-up from forced bad states, slow and fast | 0 errors | 0 | extracted core and rds_retain, transistor logic, CI run of 8b51d4c |
+| Switched supply charge time, slow | at most 20 ns | 18.1 ns | transistor logic, CI run of 8b51d4c |
+| Rail dip at power-up through 1 ohm | at most 10 mV | 0.68 mV slow, 2.02 mV fast | transistor logic, extracted rds_retain, CI run of 8b51d4c |
 | Fine droop trip, sense 01, 1.2 V | at most 50 mV | 37, 35, 24, 38, 38 mV | extracted core, CI run of c168f28 |
 | The same, 30 mismatch draws at tt | at most 50 mV | 23 to 42 mV | extracted core, CI run of c168f28 |
 | Fine overshoot trip, sense 10, 1.2 V | at most 50 mV | 42, 21, 39, 41, 43 mV | extracted core, CI run of c168f28 |
@@ -150,13 +150,13 @@ with five figures give them in that order.
 | Threshold noise, rms | printed, an estimate | 232, 203, 297, 198, 276 uV | schematic cell, `.noise` |
 | Model against transistors, detection delay | at most 20% | 0.72, 0.20, 0.75, 1.04, 0.33% | model against extracted core |
 | Ladder time constant fitted by the model | 165 to 500 ns | 326, 493, 187, 362, 273 ns | model fitted to extracted core |
-| Logic bench around the model | 0 failures | 0 of 21545 checks | RTL with the model, CI run of c168f28 |
+| Logic bench around the model | 0 failures | 0 of 32459 checks | RTL with the model, CI run of 8b51d4c |
 | Kept bits, strobe open to a written bit | at most 20 ns | 3.74, 7.22, 2.62, 4.81, 5.27 ns | extracted rds_retain, CI run of c168f28 |
 | Kept bits through a droop to 0.9 V and a 300 mV step | 0 errors | 0 at every corner | extracted rds_retain |
 | Reset test of the synthesised logic | 0 unknown outputs | 0 | synthesised netlists |
 | Routed logic, DRC, antenna and electrical violations | 0 | 0 | OpenROAD flow, kit DRC |
-| Routed logic, worst setup slack, slow and fast, 5% derate | at least 0 | 0.327 ns | OpenROAD flow and OpenSTA, CI run of c168f28 |
-| Routed logic, worst hold slack, slow and fast, 5% derate | at least 0 | 0.051 ns | OpenROAD flow and OpenSTA, CI run of c168f28 |
+| Routed logic, worst setup slack, slow and fast, 5% derate | at least 0 | 0.327 ns | OpenROAD flow and OpenSTA, CI run of 8b51d4c |
+| Routed logic, worst hold slack, slow and fast, 5% derate | at least 0 | 0.051 ns | OpenROAD flow and OpenSTA, CI run of 8b51d4c |
 
 A droop must last long enough for the cell to decide. On the model at tt and code 8, with 200 ps edges, a
 droop of 80 mV is flagged once it lasts 37.9 ns, 100 mV after 9.0 ns, 200 mV after 2.2 ns and 400 mV after

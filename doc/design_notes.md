@@ -157,7 +157,9 @@ that gave them.
   third sweep in 11 of its 40 calibrations and no failure (`sh tests/logic/run.sh`). On the same RTL the
   flow kept 0 violations and its worst slacks of 0.327 ns setup and 0.051 ns hold, pd_current stayed at
   0.636 uA and power_up gave 0 errors (`signoff sim signoff/rds.toml flow`, `pd_current --corner fast` and
-  `power_up`).
+  `power_up`). The larger controller costs power_up time: its run at slow from FINISH took 525 s against
+  475 s for the same run at 9a20d31, side by side on an idle machine. The clean-clone CI run of 8b51d4c
+  passed in 4320 s, where the CI of the landing before the change had passed in 4103 s.
 
 ## Power domains
 
