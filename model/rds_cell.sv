@@ -101,6 +101,8 @@ module rds_cell #(
     real target;
     real size;
     real delay;
+    real band;
+    real decided_at;
     if (!started)
       settle(vdd, trim);
     decay = $exp(-h / node_tau_ns);
@@ -119,12 +121,17 @@ module rds_cell #(
     delay = delay_ns(size);
 
     // The output moves once the time spent at each overdrive adds up to one delay
-    if (noise_mv > 0.0 && size < NOISE_SIGMAS * 1e-3 * noise_mv && !parked) begin
+    band = NOISE_SIGMAS * 1e-3 * noise_mv;
+    if (noise_mv > 0.0 && size < band && !parked) begin
       if (band_entered < 0.0)
         band_entered = $realtime;
     end else
       band_entered = -1.0;
-    noisy = band_entered >= 0.0 && $realtime - band_entered >= delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv);
+    noisy = 1'b0;
+    if (band_entered >= 0.0) begin
+      decided_at = band_entered + delay_ns(band);
+      noisy = $realtime >= decided_at;
+    end
     if (noisy && $realtime >= noise_next - 1e-3) begin
       noise_v = 1e-9 * noise_mv * real'($dist_normal(noise_seed, 0, 1000000));
       noise_next = $realtime + noise_step_ns;
@@ -153,9 +160,8 @@ module rds_cell #(
                                                              : overdrive_last - overdrive) / h);
     if (progress > 0.0 && 0.05 * (1.0 - progress) * delay < horizon_ns)
       horizon_ns = 0.05 * (1.0 - progress) * delay;
-    if (band_entered >= 0.0 && !noisy &&
-        band_entered + delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv) - $realtime < horizon_ns)
-      horizon_ns = band_entered + delay_ns(NOISE_SIGMAS * 1e-3 * noise_mv) - $realtime;
+    if (band_entered >= 0.0 && !noisy && decided_at - $realtime < horizon_ns)
+      horizon_ns = decided_at - $realtime;
     if (noisy && noise_next - $realtime < horizon_ns)
       horizon_ns = noise_next - $realtime;
     overdrive_last = overdrive;

@@ -1908,6 +1908,16 @@ module rds_logic_tb;
 
   localparam int NOISE_RUNS = 40;
 
+  task automatic set_noise(input real rms_mv);
+    core.cell0.noise_mv = rms_mv;
+    core.cell1.noise_mv = rms_mv;
+    core.cell2.noise_mv = rms_mv;
+    core.cell3.noise_mv = rms_mv;
+    core.cell4.noise_mv = rms_mv;
+    core.cell5.noise_mv = rms_mv;
+    core.cell6.noise_mv = rms_mv;
+  endtask
+
   // Calibration whose first two sweeps read the windows first and second on the behavioural window,
   // as decision noise at an edge code makes them, and whose third sweep reads like the first or the
   // second. Two sweeps out of three then agree on every code, and their window sets the trim.
@@ -2022,13 +2032,7 @@ module rds_logic_tb;
     check(expected == 8 && margin > 0.17e-3 && margin < 0.19e-3,
           $sformatf("the model's window 5..11 gives 8 with code 12 0.18 mV off (%0d, %0.3f mV)", expected,
                     1e3 * margin));
-    core.cell0.noise_mv = 0.276;
-    core.cell1.noise_mv = 0.276;
-    core.cell2.noise_mv = 0.276;
-    core.cell3.noise_mv = 0.276;
-    core.cell4.noise_mv = 0.276;
-    core.cell5.noise_mv = 0.276;
-    core.cell6.noise_mv = 0.276;
+    set_noise(0.276);
     votes = third_sweeps;
     failed = 0;
     for (int run = 0; run < NOISE_RUNS; run++) begin
@@ -2042,13 +2046,7 @@ module rds_logic_tb;
     votes = third_sweeps - votes;
     $display("NOISE calibrations %0d failed %0d third sweeps %0d", NOISE_RUNS, failed, votes);
     check(votes > 0, "the noise moved code 12 between sweeps in at least one calibration");
-    core.cell0.noise_mv = 0.0;
-    core.cell1.noise_mv = 0.0;
-    core.cell2.noise_mv = 0.0;
-    core.cell3.noise_mv = 0.0;
-    core.cell4.noise_mv = 0.0;
-    core.cell5.noise_mv = 0.0;
-    core.cell6.noise_mv = 0.0;
+    set_noise(0.0);
     core.cell3.node_tau_ns = node_tau;
     core.cell4.node_tau_ns = node_tau;
   endtask
