@@ -129,14 +129,16 @@ failed is on the list of open items in signoff/pending.
 | `make flow` | The OpenROAD flow of rds_ctrl, rds_recover, rds_encoder and rds_keep and the timing of their assembly with rds_retain, into build/flow |
 | `make model-records` | The model bench at tt, then on the model the calibration over 1,000 mismatch draws, without and with threshold noise on every decision (`make model-calibration-noise`), the droop map, the fine trips over the same draws (`make model-fine`) and the recovery hold over droop depth and duration (`make model-recover-map`), outside CI |
 
-`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of 8b51d4c (`.ci/run` on
-a fresh clone with an empty HOME) passed in 4320 s, with SIGNOFF PASS on all three configurations. That clone
-had no locked limits beside it, so the run compared no lock, and `signoff lock` in the working tree passed
-instead. Its whole-macro bench took 50 minutes and the recovery runs at slow ended last, so the run stays over
-the 30 minutes that CI aims at, which signoff/pending lists as ci_time. The clean-clone CI run of c168f28, the
-first with the modes, failed on five runs that found no operating point, which the 1 Tohm shunt of b09a740 in
-the core fixtures mended (doc/design_notes.md, Operating points with the new droop gate). The clean-clone CI
-run of 57c8679, before the modes, passed in 2189 s.
+`.ci/run` installs what the tests need and calls `make test`. The clean-clone CI run of ee5d371 (`.ci/run` on
+a fresh clone beside the locked limits, with an empty HOME) passed in 5101 s and 624 CPU minutes, with SIGNOFF
+PASS on all three configurations and the lock compared. Its longest bench was the whole-macro bench at 3479 s,
+then wakeup at 2815 s, and the recovery runs at slow, which start when the macro bench ends, finished last.
+The clean-clone CI run of 8b51d4c had passed in 4320 s with the macro bench at 50 minutes. The two commits
+differ only in the model cell's noise code, which the macro bench does not use, so the 781 s between them is
+the machine's speed on the day. Both runs are over the 30 minutes that CI aims at, which signoff/pending lists
+as ci_time. The clean-clone CI run of c168f28, the first with the modes, failed on five runs that found no
+operating point, which the 1 Tohm shunt of b09a740 in the core fixtures mended (doc/design_notes.md, Operating
+points with the new droop gate). The clean-clone CI run of 57c8679, before the modes, passed in 2189 s.
 
 `signoff run --release` was tried on the macro's and the core's configurations at a10f102, with the lock compared. Both ended SIGNOFF
 PASS: signoff/rds.toml with its rows in 1704 s and its three faults in 162 s, signoff/rds_core.toml beside it.

@@ -159,7 +159,9 @@ that gave them.
   0.636 uA and power_up gave 0 errors (`signoff sim signoff/rds.toml flow`, `pd_current --corner fast` and
   `power_up`). The larger controller costs power_up time: its run at slow from FINISH took 525 s against
   475 s for the same run at 9a20d31, side by side on an idle machine. The clean-clone CI run of 8b51d4c
-  passed in 4320 s, where the CI of the landing before the change had passed in 4103 s.
+  passed in 4320 s, where the CI of the landing before the change had passed in 4103 s. The run of ee5d371,
+  which differs from 8b51d4c only in the model cell's noise code, passed in 5101 s with the macro bench at
+  3479 s against 2969 s, so the CI time moves by that much with the machine alone.
 
 ## Power domains
 
